@@ -1,0 +1,81 @@
+"""Access sequences of the whole-macro testbenches, shared by the deck writer and the readout."""
+
+PERIOD_NS = 100.0        # 10 MHz, the fastest clock at Va 0.7 V
+CLOCK_RISE_NS = 50.0     # within each period
+INPUT_CHANGE_NS = 5.0    # inputs move well away from both clock edges
+START_NS = 100.0         # supplies ramp inside the first period
+SAMPLE_NS = 95.0         # Q is read just before the next clock edge
+
+# A word is (block, row). Its address is block * 16 + row.
+FIRST_ROW, LAST_ROW = 0, 15
+
+
+def address(block, row):
+    return block * 16 + row
+
+
+def checkerboard(row, inverse=False):
+    """The checkerboard's word for a row: bit i is (row + i) mod 2."""
+    word = 0
+    for bit in range(8):
+        value = (row + bit) % 2
+        if inverse:
+            value ^= 1
+        word |= value << bit
+    return word
+
+
+def pattern_operations():
+    """Checkerboard in block 0 and its inverse in block 1, read back, then the two swapped.
+
+    Writing different data to the two blocks makes a lost block select show up as wrong bits.
+    """
+    operations = [("idle",)]
+    for swap in (False, True):
+        words = []
+        for block in (0, 1):
+            for row in (FIRST_ROW, LAST_ROW):
+                words.append((address(block, row), checkerboard(row, inverse=(block == 1) != swap)))
+        operations += [("write", where, data) for where, data in words]
+        operations += [("read", where, data) for where, data in words]
+    return operations
+
+
+def access_operations():
+    """Reads that turn every Q bit over, from the farthest row of each block."""
+    near, far = address(0, FIRST_ROW), address(1, LAST_ROW)
+    return [("idle",), ("write", near, 0xAA), ("write", far, 0x55),
+            ("read", near, 0xAA), ("read", far, 0x55), ("read", near, 0xAA)]
+
+
+def activity_operations():
+    """Eight cycles alternating writes and reads, with the data turning over each time."""
+    operations = [("idle",)]
+    for step in range(4):
+        where = address(step % 2, FIRST_ROW if step < 2 else LAST_ROW)
+        data = 0x55 if step % 2 == 0 else 0xAA
+        operations += [("write", where, data), ("read", where, data)]
+    return operations
+
+
+def addressing_operations():
+    """Every address once, writes at even and reads at odd addresses, so both wordline enables are used."""
+    operations = [("idle",)]
+    for where in range(32):
+        operations.append(("write" if where % 2 == 0 else "read", where, where & 0xFF))
+    return operations
+
+
+def retention_operations():
+    return [("idle",), ("write", address(0, FIRST_ROW), 0x55), ("write", address(1, LAST_ROW), 0xAA)]
+
+
+def clock_edges(operations):
+    """Clock rise time in ns of each operation, in order."""
+    return [START_NS + index * PERIOD_NS + CLOCK_RISE_NS for index in range(len(operations))]
+
+
+def reads(operations):
+    """(clock edge in ns, expected word) of every read."""
+    return [(edge, operation[2]) for edge, operation in zip(clock_edges(operations), operations)
+            if operation[0] == "read"]

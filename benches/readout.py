@@ -1,0 +1,172 @@
+"""Reads the Q waveforms that the whole-macro testbenches write and prints their figures."""
+
+import os
+import pathlib
+import sys
+
+import numpy
+
+from benches import patterns
+
+HIGH_SHARE = 0.8     # a one reads above 80% of Va
+LOW_SHARE = 0.2      # a zero reads below 20% of Va
+COLUMNS = ["time", "v(clk)", "v(va)"] + [f"v(q{bit})" for bit in range(8)]
+WORDLINE_COLUMNS = ["time", "v(clk)", "v(va)"] + [f"v(lwl{index})" for index in range(32)]
+
+
+class ReadoutError(Exception):
+    pass
+
+
+def load(path, columns=COLUMNS):
+    """The wrdata table as a dict of arrays, keyed by lower-case vector name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReadoutError(f"{path}: no waveform file")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    names = [name.lower() for name in header]
+    if names != columns:
+        raise ReadoutError(f"{path}: expected columns {' '.join(columns)}, found {' '.join(header) or 'none'}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ReadoutError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(values) != len(names):
+            raise ReadoutError(f"{path}:{number}: {len(values)} values where {len(names)} columns stand")
+        rows.append(values)
+    if len(rows) < 2:
+        raise ReadoutError(f"{path}: no samples")
+    table = numpy.array(rows)
+    if numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise ReadoutError(f"{path}: time runs backwards")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def level_at(waves, name, time_s):
+    if time_s > waves["time"][-1] or time_s < waves["time"][0]:
+        raise ReadoutError(f"{time_s * 1e9:.1f} ns lies outside the simulated time")
+    return float(numpy.interp(time_s, waves["time"], waves[name]))
+
+
+def read_bit(waves, bit, time_s):
+    """1, 0, or None where Q sits between the two thresholds."""
+    supply = level_at(waves, "v(va)", time_s)
+    value = level_at(waves, f"v(q{bit})", time_s)
+    if value > HIGH_SHARE * supply:
+        return 1
+    if value < LOW_SHARE * supply:
+        return 0
+    return None
+
+
+def sample_time_s(edge_ns):
+    return (edge_ns + patterns.SAMPLE_NS - patterns.CLOCK_RISE_NS) * 1e-9
+
+
+def bit_errors(waves, reads):
+    """Bits read wrong or not read at all, over every read."""
+    errors = 0
+    for edge, expected in reads:
+        for bit in range(8):
+            if read_bit(waves, bit, sample_time_s(edge)) != (expected >> bit) & 1:
+                errors += 1
+    return errors
+
+
+def crossing_s(waves, name, start_s, stop_s, rising):
+    """First time after start_s that a vector crosses half of Va in the given direction."""
+    time = waves["time"]
+    half = 0.5 * waves["v(va)"]
+    above = waves[name] > half
+    for index in range(1, len(time)):
+        if time[index] <= start_s or time[index - 1] > stop_s:
+            continue
+        if above[index] == rising and above[index - 1] != rising:
+            before = waves[name][index - 1] - half[index - 1]
+            after = waves[name][index] - half[index]
+            return time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+    return None
+
+
+def access_ns(waves, reads):
+    """Worst clock-to-Q delay over every bit of every read that turns the bit over.
+
+    The first read has no known previous Q, so it only sets the starting value.
+    """
+    if len(reads) < 2:
+        raise ReadoutError("access needs at least two reads")
+    worst = None
+    for (_, previous), (edge, expected) in zip(reads, reads[1:]):
+        window_start = (edge - patterns.CLOCK_RISE_NS / 2) * 1e-9
+        stop = sample_time_s(edge)
+        clock = crossing_s(waves, "v(clk)", window_start, stop, rising=True)
+        if clock is None:
+            raise ReadoutError(f"no clock edge near {edge:g} ns")
+        for bit in range(8):
+            old, new = (previous >> bit) & 1, (expected >> bit) & 1
+            if old == new:
+                continue
+            when = crossing_s(waves, f"v(q{bit})", clock, stop, rising=bool(new))
+            if when is None:
+                raise ReadoutError(f"Q{bit} did not turn to {new} after the clock edge at {edge:g} ns")
+            delay = (when - clock) * 1e9
+            worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise ReadoutError("no read turned a Q bit over")
+    return worst
+
+
+def wrong_wordlines(waves, operations):
+    """Local wordlines that disagree with the address, summed over every access.
+
+    A wordline counts as raised in an access when it passes half of Va between that clock edge and the
+    sample time. Each access must raise exactly the wordline of its own address (block * 16 + row).
+    """
+    time = waves["time"]
+    wrong = 0
+    accesses = 0
+    for edge, operation in zip(patterns.clock_edges(operations), operations):
+        if operation[0] == "idle":
+            continue
+        accesses += 1
+        window = (time >= edge * 1e-9) & (time <= sample_time_s(edge))
+        if not numpy.any(window):
+            raise ReadoutError(f"no samples after the clock edge at {edge:g} ns")
+        for index in range(32):
+            raised = bool(numpy.any(waves[f"v(lwl{index})"][window] > 0.5 * waves["v(va)"][window]))
+            if raised != (index == operation[1]):
+                wrong += 1
+    if accesses == 0:
+        raise ReadoutError("no access in the sequence")
+    return wrong
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("pattern", "access", "addressing"):
+        print("usage: python3 -m benches.readout pattern|access|addressing", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if argv[1] == "pattern":
+            waves = load(folder / "pattern.txt")
+            print(f"bit_errors = {bit_errors(waves, patterns.reads(patterns.pattern_operations()))}")
+        elif argv[1] == "addressing":
+            waves = load(folder / "addressing.txt", WORDLINE_COLUMNS)
+            print(f"wrong_wordlines = {wrong_wordlines(waves, patterns.addressing_operations())}")
+        else:
+            waves = load(folder / "access.txt")
+            print(f"access_ns = {access_ns(waves, patterns.reads(patterns.access_operations())):.4f}")
+    except ReadoutError as error:
+        print(f"readout: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

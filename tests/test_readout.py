@@ -1,0 +1,149 @@
+import numpy
+import pytest
+
+from benches import patterns, readout
+
+VA = 0.7
+
+
+def waves_for(reads, delays_ns, level_after=None):
+    """Synthetic bench output: Q moves to each read's word, bit b after delays_ns[b] from the clock edge."""
+    time = numpy.arange(0.0, (reads[-1][0] + 60.0) * 1e-9, 0.05e-9)
+    clock = numpy.zeros_like(time)
+    for edge, _ in reads:
+        clock[(time >= edge * 1e-9) & (time < (edge + 50.0) * 1e-9)] = VA
+    table = {"time": time, "v(clk)": clock, "v(va)": numpy.full_like(time, VA)}
+    for bit in range(8):
+        q = numpy.zeros_like(time)
+        for edge, word in reads:
+            level = VA * ((word >> bit) & 1)
+            if level_after is not None:
+                level = level_after(bit, word, level)
+            q[time >= (edge + delays_ns[bit]) * 1e-9] = level
+        table[f"v(q{bit})"] = q
+    return table
+
+
+def write_table(path, table):
+    names = readout.COLUMNS
+    rows = numpy.column_stack([table[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+READS = [(150.0, 0xAA), (250.0, 0x55), (350.0, 0xAA)]
+
+
+def test_access_known_delay():
+    delays = [7.0] * 8
+    assert readout.access_ns(waves_for(READS, delays), READS) == pytest.approx(7.0, abs=0.06)
+
+
+def test_access_picks_slowest_bit_in_either_order():
+    delays = [4.0, 9.0, 4.0, 4.0, 4.0, 4.0, 4.0, 4.0]
+    assert readout.access_ns(waves_for(READS, delays), READS) == pytest.approx(9.0, abs=0.06)
+    assert readout.access_ns(waves_for(READS, delays[::-1]), READS) == pytest.approx(9.0, abs=0.06)
+
+
+def test_access_fails_on_wrong_direction():
+    # Q stays at the old word, so no bit turns over
+    stuck = waves_for(READS, [5.0] * 8, level_after=lambda bit, word, level: VA * ((0xAA >> bit) & 1))
+    with pytest.raises(readout.ReadoutError):
+        readout.access_ns(stuck, READS)
+
+
+def test_bit_errors_counts_wrong_and_unread_bits():
+    waves = waves_for(READS, [5.0] * 8)
+    assert readout.bit_errors(waves, READS) == 0
+    # bit 0 stuck at 0 costs the two reads that expect a one there, bit 3 at mid-rail costs all three
+    def damaged(bit, word, level):
+        if bit == 0:
+            return 0.0
+        if bit == 3:
+            return VA / 2
+        return level
+    assert readout.bit_errors(waves_for(READS, [5.0] * 8, level_after=damaged), READS) == 1 + 3
+
+
+def test_bit_errors_on_pattern_sequence_expects_each_word():
+    reads = patterns.reads(patterns.pattern_operations())
+    assert len(reads) == 8
+    assert {word for _, word in reads} == {0x55, 0xAA}
+    waves = waves_for(reads, [5.0] * 8)
+    assert readout.bit_errors(waves, reads) == 0
+    shifted = [(edge, word ^ 0xFF) for edge, word in reads]
+    assert readout.bit_errors(waves, shifted) == 64
+
+
+def test_load_round_trip(tmp_path):
+    table = waves_for(READS, [6.0] * 8)
+    write_table(tmp_path / "access.txt", table)
+    loaded = readout.load(tmp_path / "access.txt")
+    assert readout.access_ns(loaded, READS) == pytest.approx(6.0, abs=0.06)
+
+
+def test_load_missing_file_fails(tmp_path):
+    with pytest.raises(readout.ReadoutError, match="no waveform file"):
+        readout.load(tmp_path / "pattern.txt")
+
+
+def test_load_garbled_file_fails(tmp_path):
+    path = tmp_path / "pattern.txt"
+    path.write_text(" ".join(readout.COLUMNS) + "\n0 0 0.7 0 0 0 0 0 0 nonsense 0\n1e-9 0 0.7 0 0 0 0 0 0 0 0\n")
+    with pytest.raises(readout.ReadoutError, match="not a number"):
+        readout.load(path)
+    path.write_text("time v(clk)\n0 0\n1 1\n")
+    with pytest.raises(readout.ReadoutError, match="expected columns"):
+        readout.load(path)
+    path.write_text(" ".join(readout.COLUMNS) + "\n")
+    with pytest.raises(readout.ReadoutError, match="no samples"):
+        readout.load(path)
+
+
+def test_main_fails_without_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert readout.main(["readout", "pattern"]) == 1
+
+
+def wordline_waves(operations, raise_for):
+    """Synthetic addressing output: in each access the wordlines that raise_for(address) names go to Va."""
+    edges = patterns.clock_edges(operations)
+    time = numpy.arange(0.0, (edges[-1] + 60.0) * 1e-9, 0.5e-9)
+    table = {"time": time, "v(clk)": numpy.zeros_like(time), "v(va)": numpy.full_like(time, VA)}
+    for index in range(32):
+        table[f"v(lwl{index})"] = numpy.zeros_like(time)
+    for edge, operation in zip(edges, operations):
+        if operation[0] == "idle":
+            continue
+        pulse = (time >= (edge + 8.0) * 1e-9) & (time < (edge + 14.0) * 1e-9)
+        for index in raise_for(operation[1]):
+            table[f"v(lwl{index})"][pulse] = VA
+    return table
+
+
+def test_addressing_exact_decoder_is_clean():
+    operations = patterns.addressing_operations()
+    assert readout.wrong_wordlines(wordline_waves(operations, lambda where: [where]), operations) == 0
+
+
+def test_addressing_catches_ignored_block_select():
+    operations = patterns.addressing_operations()
+    # block select ignored: block 1 addresses raise block 0's row, so 16 accesses are each wrong twice
+    waves = wordline_waves(operations, lambda where: [where % 16])
+    assert readout.wrong_wordlines(waves, operations) == 32
+
+
+def test_addressing_catches_ignored_row_bits():
+    operations = patterns.addressing_operations()
+    # A3:1 ignored: only rows 0 and 1 of each block ever rise
+    waves = wordline_waves(operations, lambda where: [where & 0x11])
+    expected = sum(2 for where in range(32) if where & 0x11 != where)
+    assert readout.wrong_wordlines(waves, operations) == expected
+
+
+def test_addressing_catches_extra_wordline():
+    operations = patterns.addressing_operations()
+    waves = wordline_waves(operations, lambda where: [where, (where + 1) % 32] if where == 5 else [where])
+    assert readout.wrong_wordlines(waves, operations) == 1
