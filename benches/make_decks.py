@@ -42,14 +42,12 @@ def pwl(steps):
     return "pwl(" + " ".join(points) + ")"
 
 
-def supplies(va_ramp=True):
-    lines = ["* SUPPLIES", "* Vmax comes up first, then Va; each pin is fed through 1 ohm.",
-             "VVMAX VMAX_SRC 0 pwl(0 0 20n {vmax})", "RVMAX VMAX_SRC VMAX 1"]
-    if va_ramp:
-        lines += ["VVA VA_SRC 0 pwl(0 0 30n 0 50n {vdd})", "VTB VA_TB 0 pwl(0 0 30n 0 50n {vdd})"]
-    else:
-        lines += ["VVA VA_SRC 0 0", "VTB VA_TB 0 0"]
-    lines += ["RVA VA_SRC VA 1", ""]
+def supplies():
+    lines = ["* SUPPLIES",
+             "* The run starts from an operating point with both rails up. A simulated power-up of the whole",
+             "* array stalls ngspice (time step too small) when VAOK rises, so power-up has a testbench of its own.",
+             "VVMAX VMAX_SRC 0 {vmax}", "RVMAX VMAX_SRC VMAX 1",
+             "VVA VA_SRC 0 {vdd}", "RVA VA_SRC VA 1", "VTB VA_TB 0 {vdd}", ""]
     return lines
 
 
@@ -69,12 +67,34 @@ def stimulus_and_macro(operations, assist_off=False):
     return lines
 
 
+def initial_state(operations):
+    """.ic lines that set every cell to the inverse of the first word written to it (zero elsewhere).
+
+    Identical cells that power up together sit at one metastable point that ngspice cannot resolve, so the deck
+    starts them from a set state. Starting each written cell opposite to its first write makes every write flip it.
+    """
+    first = {}
+    for operation in operations:
+        if operation[0] == "write" and operation[1] not in first:
+            first[operation[1]] = operation[2]
+    lines = []
+    for block in range(2):
+        for row in range(16):
+            word = first.get(patterns.address(block, row), 0xFF) ^ 0xFF
+            for column in range(8):
+                one = (word >> column) & 1
+                cell = f"XDUT.XB{block}.XC{row}_{column}"
+                lines.append(f"+ v({cell}.Q)={0.5 * one:g} v({cell}.QB)={0.5 * (1 - one):g}")
+    return [".ic"] + lines + [""]
+
+
 def readout_deck(title, operations, data_file, assist_off=False):
     stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     lines = [title, GENERATED] + supplies() + stimulus_and_macro(operations, assist_off)
-    lines += [".control", "option method=gear reltol=1e-4", f"save v(CLK) v(VA) {saved}",
-              f"tran 1n {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
+    lines += initial_state(operations)
+    lines += [".control", "option method=gear reltol=1e-4 klu", f"save v(CLK) v(VA) {saved}",
+              f"tran 5n {stop:g}n", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data_file} v(CLK) v(VA) {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -84,9 +104,9 @@ def activity_deck():
     first = patterns.START_NS + patterns.PERIOD_NS
     stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS
     lines = ["activity bench: alternating writes and reads at 10 MHz", GENERATED] + supplies()
-    lines += stimulus_and_macro(operations)
-    lines += [".control", "option method=gear reltol=1e-4", "save i(VVA) i(VVMAX)",
-              f"tran 1n {stop:g}n uic",
+    lines += stimulus_and_macro(operations) + initial_state(operations)
+    lines += [".control", "option method=gear reltol=1e-4 klu", "save i(VVA) i(VVMAX)",
+              f"tran 5n {stop:g}n",
               f"meas tran va_avg avg i(VVA) from={first:g}n to={stop:g}n",
               f"meas tran vmax_avg avg i(VVMAX) from={first:g}n to={stop:g}n",
               "let va_ua = -va_avg * 1e6", "let vmax_ua = -vmax_avg * 1e6",
@@ -101,9 +121,9 @@ def retention_deck():
     idle_ns = 600.0
     stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS + idle_ns
     lines = ["retention bench: power-up, two writes, clock stopped", GENERATED] + supplies()
-    lines += stimulus_and_macro(operations)
-    lines += [".control", "option method=gear reltol=1e-4", "save i(VVA) i(VVMAX)",
-              f"tran 1n {stop:g}n uic",
+    lines += stimulus_and_macro(operations) + initial_state(operations)
+    lines += [".control", "option method=gear reltol=1e-4 klu", "save i(VVA) i(VVMAX)",
+              f"tran 5n {stop:g}n",
               f"meas tran va_avg avg i(VVA) from={stop - 200:g}n to={stop:g}n",
               f"meas tran vmax_avg avg i(VVMAX) from={stop - 200:g}n to={stop:g}n",
               "let leakage_na_per_bit = (abs(va_avg) + abs(vmax_avg)) * 1e9 / 256",
@@ -118,10 +138,11 @@ def powerup_deck():
     stop = ramp_ns + hold_ns
     operations = [("idle",)]
     lines = ["powerup bench: slow Vmax ramp with Va held at 0 V", GENERATED]
+    # Every node starts at 0 V with Vmax, so this run needs no operating point.
     lines += ["* SUPPLIES", f"VVMAX VMAX_SRC 0 pwl(0 0 {ramp_ns:g}n {{vmax}})", "RVMAX VMAX_SRC VMAX 1",
               "VVA VA_SRC 0 0", "RVA VA_SRC VA 1", "VTB VA_TB 0 0", ""]
     lines += stimulus_and_macro(operations)
-    lines += [".control", "option method=gear reltol=1e-4", "save i(VVMAX) v(XDUT.VAOK)",
+    lines += [".control", "option method=gear reltol=1e-4 klu", "save i(VVMAX) v(XDUT.VAOK)",
               f"tran 5n {stop:g}n uic",
               f"meas tran vmax_avg avg i(VVMAX) from={stop - 200:g}n to={stop:g}n",
               f"meas tran vaok find v(XDUT.VAOK) at={stop:g}n",
@@ -146,7 +167,7 @@ def addressing_deck():
     lines += ["", "* ROW PATH",
               f"XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 ASSIST_OFF {sense} {q}",
               "+ RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1",
-              "+ WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VA 0 control",
+              "+ WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VAOK VA 0 control",
               "XDEC RA0 RA1 RA2 RA3 DEC_EN " + " ".join(f"GWL{row}" for row in range(16)) + " VA 0 row_decoder",
               "XVAD VA VMAX VAOK 0 va_detect"]
     # Sense outputs held low: the bench reads wordlines, not data.
@@ -162,8 +183,8 @@ def addressing_deck():
             lines.append(f"XW{block}_{row} GWL{row} WLEN{block} LWL{block * 16 + row} VA VWL{block} 0 wl_driver")
             lines.append(f"CLWL{block * 16 + row} LWL{block * 16 + row} 0 {tile.LOCAL_WORDLINE_LOAD_FF:.1f}f")
     saved = " ".join(f"v(LWL{index})" for index in range(32))
-    lines += ["", ".control", "option method=gear reltol=1e-4", f"save v(CLK) v(VA) {saved}",
-              f"tran 1n {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
+    lines += ["", ".control", "option method=gear reltol=1e-4 klu", f"save v(CLK) v(VA) {saved}",
+              f"tran 5n {stop:g}n", "set wr_singlescale", "set wr_vecnames",
               f"wrdata addressing.txt v(CLK) v(VA) {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

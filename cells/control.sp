@@ -1,11 +1,11 @@
 .subckt control CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 ASSIST_OFF
 + S0_0 S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1
-+ WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VA VSS
++ WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VAOK VA VSS
 
 * INPUT REGISTERS
 XICEN CENB CEN VA VSS sg13g2_inv_1
-XRBUSY BUSY CLK CENB DONEB VA VSS sg13g2_dfrbpq_1
+XRBUSY BUSY CLK CENB BUSYRB VA VSS sg13g2_dfrbpq_1
 XRWEN WENR CLK WEN VA VA VSS sg13g2_dfrbpq_1
 XRA0 RA0 CLK A0 VA VA VSS sg13g2_dfrbpq_1
 XRA1 RA1 CLK A1 VA VA VSS sg13g2_dfrbpq_1
@@ -34,18 +34,20 @@ XIA4 SEL0 A4R VA VSS sg13g2_inv_2
 XBBZ BUSYD BUSY VA VSS sg13g2_buf_4
 
 * TIMING CHAIN
-* BUSY to D1 covers the selector settling, D1 to D2 the bitline split or the write pulse,
-* D2Q the sense latch, and D2Q to D3 the slowest local wordline fall before the access ends.
+* BUSY to TAP1 covers the selector settling, TAP1 to TAP2 the bitline split or the write pulse,
+* TAP2Q the sense latch, and TAP2Q to TAP3 the slowest local wordline fall before the access ends.
 XT1 N1 BUSY VA VSS sg13g2_dlygate4sd3_1
-XT2 D1 N1 VA VSS sg13g2_dlygate4sd3_1
-XT3 N3 D1 VA VSS sg13g2_dlygate4sd3_1
+XT2 TAP1 N1 VA VSS sg13g2_dlygate4sd3_1
+XT3 N3 TAP1 VA VSS sg13g2_dlygate4sd3_1
 XT4 N4 N3 VA VSS sg13g2_dlygate4sd3_1
-XT5 D2 N4 VA VSS sg13g2_dlygate4sd3_1
-XT6 D2Q D2 VA VSS sg13g2_dlygate4sd1_1
-XT7 N7 D2Q VA VSS sg13g2_dlygate4sd3_1
-XT8 D3 N7 VA VSS sg13g2_dlygate4sd3_1
-XIDN DONEB D3 VA VSS sg13g2_inv_1
-XID2 D2B D2 VA VSS sg13g2_inv_1
+XT5 TAP2 N4 VA VSS sg13g2_dlygate4sd3_1
+XT6 TAP2Q TAP2 VA VSS sg13g2_dlygate4sd1_1
+XT7 N7 TAP2Q VA VSS sg13g2_dlygate4sd3_1
+XT8 TAP3 N7 VA VSS sg13g2_dlygate4sd3_1
+XIDN DONEB TAP3 VA VSS sg13g2_inv_1
+* BUSY is held reset until VAOK, so no half-powered access reaches the selectors when they start to follow RD and WR.
+XRST BUSYRB DONEB VAOK VA VSS sg13g2_and2_1
+XID2 TAP2B TAP2 VA VSS sg13g2_inv_1
 
 * BLOCK CONTROLS
 XEN DEC_EN BUSYD VA VSS sg13g2_buf_2
@@ -55,13 +57,20 @@ XRS0 RD0 BUSYD WENR SEL0 ASN VA VSS sg13g2_and4_1
 XRS1 RD1 BUSYD WENR SEL1 ASN VA VSS sg13g2_and4_1
 XWS0 WR0 BUSYD WRITE SEL0 ASN VA VSS sg13g2_and4_1
 XWS1 WR1 BUSYD WRITE SEL1 ASN VA VSS sg13g2_and4_1
-XWE0 WE0 BUSYD WRITE SEL0 VA VSS sg13g2_and3_2
-XWE1 WE1 BUSYD WRITE SEL1 VA VSS sg13g2_and3_2
-XWL0 WLEN0 D1 D2B SEL0 VA VSS sg13g2_and3_2
-XWL1 WLEN1 D1 D2B SEL1 VA VSS sg13g2_and3_2
-XSA0 SAE0 D2 BUSYD WENR SEL0 VA VSS sg13g2_and4_2
-XSA1 SAE1 D2 BUSYD WENR SEL1 VA VSS sg13g2_and4_2
-XLAT LAT D2Q BUSYD WENR VA VSS sg13g2_and3_1
+XWE0 WEN0 BUSYD WRITE SEL0 VA VSS sg13g2_and3_1
+XWE1 WEN1 BUSYD WRITE SEL1 VA VSS sg13g2_and3_1
+XBWE0 WE0 WEN0 VA VSS sg13g2_buf_4 $ 16 write-driver gates and wire
+XBWE1 WE1 WEN1 VA VSS sg13g2_buf_4
+XWL0 WLN0 TAP1 TAP2B SEL0 VA VSS sg13g2_and3_1
+XWL1 WLN1 TAP1 TAP2B SEL1 VA VSS sg13g2_and3_1
+XBWL0 WLEN0 WLN0 VA VSS sg13g2_buf_4 $ 16 wordline-driver NAND inputs
+XBWL1 WLEN1 WLN1 VA VSS sg13g2_buf_4
+XSA0 SAN0 TAP2 BUSYD WENR SEL0 VA VSS sg13g2_and4_1
+XSA1 SAN1 TAP2 BUSYD WENR SEL1 VA VSS sg13g2_and4_1
+* A sharp SAE edge sets the sense amplifiers' resolve time at ss.
+XBSA0 SAE0 SAN0 VA VSS sg13g2_buf_8
+XBSA1 SAE1 SAN1 VA VSS sg13g2_buf_8
+XLAT LAT TAP2Q BUSYD WENR VA VSS sg13g2_and3_1
 
 * OUTPUT MUX, LATCH AND DRIVERS
 XM0 M0 S0_0 S1_0 SEL1 VA VSS sg13g2_mux2_1

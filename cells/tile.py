@@ -56,7 +56,7 @@ def sram256():
     lines.append("* CONTROL AND DECODE")
     lines.append(f"XCTL CLK CEN WEN {bus('A', 5)} {bus('D', 8)} ASSIST_OFF")
     lines.append(f"+ {sense} {bus('Q', 8)} {bus('RA', 4)} DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1")
-    lines.append(f"+ WE0 WE1 SAE0 SAE1 {bus('DR', 8)} VA VSS control")
+    lines.append(f"+ WE0 WE1 SAE0 SAE1 {bus('DR', 8)} VAOK VA VSS control")
     lines.append(f"XDEC {bus('RA', 4)} DEC_EN {bus('GWL', ROWS)} VA VSS row_decoder")
     lines.append("XVAD VA VMAX VAOK VSS va_detect")
     for row in range(ROWS):
