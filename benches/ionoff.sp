@@ -71,8 +71,14 @@ foreach w 15 30
 end
 
 if v(xret.q) < 0.1
-  let leak = (abs(i(vret_mc)) + abs(i(vret_nw)) + abs(i(vret_bl)) + abs(i(vret_blb))) * 1e9
+  let leak_mc = abs(i(vret_mc)) * 1e9
+  let leak_nw = abs(i(vret_nw)) * 1e9
+  let leak_bl = (abs(i(vret_bl)) + abs(i(vret_blb))) * 1e9
+  let leak = leak_mc + leak_nw + leak_bl
   echo "cell_leak_na = $&leak"
+  echo "cell_leak_vmc_na = $&leak_mc"
+  echo "cell_leak_vnw_na = $&leak_nw"
+  echo "cell_leak_bitline_na = $&leak_bl"
 end
 .endc
 

@@ -88,14 +88,19 @@ def initial_state(operations):
     return [".ic"] + lines + [""]
 
 
-def readout_deck(title, operations, data_file, assist_off=False):
+def readout_deck(title, operations, data_file, assist_off=False, extra=None):
+    """extra: (file name, vectors) of internal nodes written beside the Q waveforms."""
     stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
+    extra_file, extra_vectors = extra if extra else (None, "")
     lines = [title, GENERATED] + supplies() + stimulus_and_macro(operations, assist_off)
     lines += initial_state(operations)
-    lines += [".control", "option method=gear reltol=1e-4 klu", f"save v(CLK) v(VA) {saved}",
+    lines += [".control", "option method=gear reltol=1e-4 klu", f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
               f"tran 5n {stop:g}n", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {data_file} v(CLK) v(VA) {saved}", ".endc", ".end"]
+              f"wrdata {data_file} v(CLK) v(VA) {saved}"]
+    if extra_file:
+        lines.append(f"wrdata {extra_file} v(VA) {extra_vectors}")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -192,8 +197,13 @@ def addressing_deck():
 DECKS = {
     "pattern.sp": lambda: readout_deck("pattern bench: checkerboard and inverse, first and last rows, both blocks",
                                        patterns.pattern_operations(), "pattern.txt"),
-    "access.sp": lambda: readout_deck("access bench: reads that turn every Q bit over",
-                                      patterns.access_operations(), "access.txt"),
+    "pattern_ao.sp": lambda: readout_deck(
+        "assist-off pattern bench: the checkerboard pattern with ASSIST_OFF high", patterns.pattern_operations(),
+        "pattern.txt", assist_off=True,
+        extra=("rails.txt", "v(XDUT.B0_VMC) v(XDUT.B1_VMC) v(XDUT.B0_VWL) v(XDUT.B1_VWL)")),
+    "access.sp": lambda: readout_deck(
+        "access bench: reads that turn every Q bit over", patterns.access_operations(), "access.txt",
+        extra=("release.txt", "v(XDUT.B1_LWL15) v(XDUT.PCHB1) v(XDUT.WE1)")),
     "addressing.sp": addressing_deck,
     "activity.sp": activity_deck,
     "retention.sp": retention_deck,

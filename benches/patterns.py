@@ -41,6 +41,9 @@ def pattern_operations():
     return operations
 
 
+FAR_WRITE_INDEX = 2     # the write to the far word in access_operations, whose end the access bench checks
+
+
 def access_operations():
     """Reads that turn every Q bit over, from the farthest row of each block."""
     near, far = address(0, FIRST_ROW), address(1, LAST_ROW)

@@ -12,6 +12,9 @@ HIGH_SHARE = 0.8     # a one reads above 80% of Va
 LOW_SHARE = 0.2      # a zero reads below 20% of Va
 COLUMNS = ["time", "v(clk)", "v(va)"] + [f"v(q{bit})" for bit in range(8)]
 WORDLINE_COLUMNS = ["time", "v(clk)", "v(va)"] + [f"v(lwl{index})" for index in range(32)]
+RELEASE_COLUMNS = ["time", "v(va)", "v(xdut.b1_lwl15)", "v(xdut.pchb1)", "v(xdut.we1)"]
+RAIL_COLUMNS = ["time", "v(va)", "v(xdut.b0_vmc)", "v(xdut.b1_vmc)", "v(xdut.b0_vwl)", "v(xdut.b1_vwl)"]
+RELEASE_LEVEL_V = 0.1    # the local wordline must be below this before the bitlines are let go
 
 
 class ReadoutError(Exception):
@@ -122,6 +125,46 @@ def access_ns(waves, reads):
     return worst
 
 
+def first_crossing_s(time, values, level, start_s, rising):
+    """First time after start_s that values cross a fixed or per-sample level in one direction, or None."""
+    level = numpy.broadcast_to(level, values.shape)
+    above = values > level
+    for index in range(1, len(time)):
+        if time[index] <= start_s:
+            continue
+        if above[index] == rising and above[index - 1] != rising:
+            before = values[index - 1] - level[index - 1]
+            after = values[index] - level[index]
+            return time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+    return None
+
+
+def write_release_ns(waves, edge_ns):
+    """Time from the local wordline falling below 0.1 V to the earlier of precharge on and WE off.
+
+    Taken on the write whose clock rises at edge_ns. Negative means the bitlines were let go while the
+    wordline was still up.
+    """
+    time = waves["time"]
+    start = edge_ns * 1e-9
+    risen = first_crossing_s(time, waves["v(xdut.b1_lwl15)"], 0.5 * waves["v(va)"], start, rising=True)
+    if risen is None:
+        raise ReadoutError(f"the local wordline never rose after {edge_ns:g} ns")
+    fallen = first_crossing_s(time, waves["v(xdut.b1_lwl15)"], RELEASE_LEVEL_V, risen, rising=False)
+    precharge = first_crossing_s(time, waves["v(xdut.pchb1)"], 0.5 * waves["v(va)"], start + 1e-9, rising=False)
+    write_off = first_crossing_s(time, waves["v(xdut.we1)"], 0.5 * waves["v(va)"], start + 1e-9, rising=False)
+    if None in (fallen, precharge, write_off):
+        raise ReadoutError(f"the write at {edge_ns:g} ns did not end")
+    return (min(precharge, write_off) - fallen) * 1e9
+
+
+def rail_rise_mv(waves):
+    """Highest excursion of any VMC or VWL above Va over the whole run."""
+    supply = waves["v(va)"]
+    worst = max(float(numpy.max(waves[name] - supply)) for name in RAIL_COLUMNS[2:])
+    return worst * 1e3
+
+
 def wrong_wordlines(waves, operations):
     """Local wordlines that disagree with the address, summed over every access.
 
@@ -148,20 +191,28 @@ def wrong_wordlines(waves, operations):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("pattern", "access", "addressing"):
-        print("usage: python3 -m benches.readout pattern|access|addressing", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("pattern", "assist_off", "access", "addressing"):
+        print("usage: python3 -m benches.readout pattern|assist_off|access|addressing", file=sys.stderr)
         return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         if argv[1] == "pattern":
             waves = load(folder / "pattern.txt")
             print(f"bit_errors = {bit_errors(waves, patterns.reads(patterns.pattern_operations()))}")
+        elif argv[1] == "assist_off":
+            waves = load(folder / "pattern.txt")
+            print(f"bit_errors = {bit_errors(waves, patterns.reads(patterns.pattern_operations()))}")
+            rails = load(folder / "rails.txt", RAIL_COLUMNS)
+            print(f"rail_rise_mv = {rail_rise_mv(rails):.2f}")
         elif argv[1] == "addressing":
             waves = load(folder / "addressing.txt", WORDLINE_COLUMNS)
             print(f"wrong_wordlines = {wrong_wordlines(waves, patterns.addressing_operations())}")
         else:
             waves = load(folder / "access.txt")
             print(f"access_ns = {access_ns(waves, patterns.reads(patterns.access_operations())):.4f}")
+            release = load(folder / "release.txt", RELEASE_COLUMNS)
+            edge = patterns.clock_edges(patterns.access_operations())[patterns.FAR_WRITE_INDEX]
+            print(f"write_release_ns = {write_release_ns(release, edge):.4f}")
     except ReadoutError as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1

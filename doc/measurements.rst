@@ -72,23 +72,62 @@ Bitcell
 Device            W/L (um)                Reason
 ================  ======================  ==========================================
 Load (XPL, XPR)   0.15/0.13               weakest pMOS, so writes at Va win
-Pull-down         0.60/0.13               holds the zero node against the access at
-(XNL, XNR)                                the Vmax write wordline and in assist-off
-                                          reads
-Access            0.30/0.14               read current and the conventional write
-(XAL, XAR)
+Pull-down         0.90/0.13               holds the zero node down against the far
+(XNL, XNR)                                access under the Vmax write wordline
+Access            0.20/0.14               one length step above minimum, narrow for
+(XAL, XAR)                                the write-wordline ratio
 ================  ======================  ==========================================
+
+The first sizing (pull-down 0.60/0.13, access 0.30/0.14) left the write
+margin unresolved. With WL at Vmax 1.08 V, VMC and BLB at Va, 1 to 4 draws in
+30 at every corner had already flipped with BL at the wordline level. In those
+cells the access on the zero node, with its gate at Vmax, lifts that node past
+the trip point of the other side, whose pull-down gate is only at Va. The good
+cells of the same runs held their zero node near 0.27 V at ss, 0 C, so the
+flip point had a long upper tail and a sigma of up to 190 mV even before the
+unresolved draws were counted.
+
+We tried each lever on the 30 draws at tt, ss and fs, Vmax 1.08 V, 0 and 70 C,
+counting the draws flipped at the start of the sweep:
+
+- The load does not take part. At 0.15/0.13 its gate drive is below its
+  threshold, because its n-well sits at Vmax, and 0.30/0.13, 0.15/0.26 and
+  0.15/0.50 gave the same counts.
+- A narrower access alone is worse. At 0.15/0.14 with the 0.60 um pull-down,
+  5 to 8 draws flipped at 0 C, because its mismatch grows faster than its drive
+  falls.
+- A longer pull-down (0.60/0.14) and a two-finger pull-down changed nothing.
+- A wider pull-down is the lever. With the 0.30 um access, 0.80 um left 3
+  flipped draws at ss, 0 C and 1.20 um none. With a 0.20 um access, 0.80 um
+  left one at ss and fs, 0 C, 0.85 um none but one draw at 1008 mV, and
+  0.90 um none with every draw below 715 mV.
+
+The cost is retention leakage, as the table below shows.
 
 Retention leakage of one cell holding a zero, wordline low, VMC at Va, load
 n-well at Vmax and both bitlines held at Va, summed over the four sources as
-magnitudes (ionoff bench, figure ``cell_leak_na``):
+magnitudes (ionoff bench, figures ``cell_leak_na``, ``cell_leak_vmc_na`` and
+``cell_leak_bitline_na``), ff, 70 C, Va 0.7 V, Vmax 1.32 V:
 
-- ff, 70 C, Va 0.7 V, Vmax 1.32 V: 0.667 nA, of which 0.415 nA from VMC
-  (mostly the off pull-down) and 0.251 nA from BL through the off access.
-- With the bitlines floating in idle the access term goes, leaving 0.42 nA.
+.. code-block:: none
 
-The budget of 0.5 nA a bit is met only with floating bitlines. The pull-down
-width trades against it: 0.40 um gave 0.533 nA and 1.00 um gave 0.970 nA.
+   signoff sim signoff/sram.toml ionoff --corner ff
+
+=============================  ========  ===========  ==========
+Pull-down / access W (um)      Total nA  From VMC nA  From BL nA
+=============================  ========  ===========  ==========
+0.60 / 0.30 (first sizing)     0.667     0.415        0.251
+0.80 / 0.20                    0.771     0.562        0.208
+0.90 / 0.20 (drawn)            0.848     0.639        0.208
+1.00 / 0.20                    0.928
+=============================  ========  ===========  ==========
+
+The off pull-down costs about 0.77 nA for each micron of width, and the
+narrower access saves 0.04 nA on the bitline. The drawn cell leaks 27% more
+than the first sizing and misses the 0.5 nA a bit of the retention budget even
+with floating bitlines (0.64 nA). The same bench at ``--corner tt`` gave
+0.0194 nA and at ``--corner ss`` 0.39 pA. Its device sweep, run again with
+this cell, repeated the figures of the access length table.
 
 Read current
 ------------
@@ -98,75 +137,88 @@ and VMC at Vmax 1.08 V. The figure is the current into BL.
 
 .. code-block:: none
 
-   signoff sim signoff/sram.toml iread --corner ss --samples 30
-   signoff sim signoff/sram.toml iread --corner sf --samples 30
+   signoff sim signoff/sram.toml iread --corner ss,sf --samples 30 --at vmax=1.08
 
 ======  =========  ==========  ==================
 Corner  Mean uA    Sigma uA    Mean - 3 sigma uA
 ======  =========  ==========  ==================
-ss 0C   6.24       1.15        2.79
-sf 0C   8.75       1.45        4.39
+ss 0C   4.98       1.18        1.44
+sf 0C   7.06       1.46        2.68
 ======  =========  ==========  ==================
 
-Both corners are well above the 0.6 uA that the read budget assumed.
+The narrower access gives up about 20% of the read current, and both corners
+stay above the 0.6 uA that the read budget assumed.
 
 Margins
 -------
 
 The read margin is the signed butterfly margin of the intact cell, with VMC at
-Vmax, WL and both bitlines at Va. Each storage node in turn is forced through
-1 ohm while the other sees 1 Tohm, swapped by ``alter`` between the two DC
-sweeps of one run, so both halves share one mismatch draw. The write margin is
-the highest BL at which a cell holding one flips, with WL at Vmax, VMC and BLB
-at Va, and BL swept from the wordline level to -0.3 V. The extraction is in
-the margins module of the model package.
+Vmax, WL and both bitlines at Va. The hold margin is the same with WL at 0 and
+VMC at Va. Each storage node in turn is forced through 1 ohm while the other
+sees 1 Tohm, swapped by ``alter`` between the two DC sweeps of one run, so
+both halves share one mismatch draw. The write margin is the highest BL at
+which a cell holding one flips, with WL at Vmax, VMC and BLB at Va, and BL
+swept from the wordline level to -0.3 V. The extraction is in the margins
+module of the model package.
+
+Read margin, assisted (VMC at Vmax 1.08 V), 30 samples at each corner and
+temperature:
 
 .. code-block:: none
 
-   signoff sim signoff/sram.toml rnm --corner CORNER
-   signoff sim signoff/sram.toml wm --corner CORNER
-   signoff sim signoff/sram.toml wm --corner sf --at vdd=1.08 --at vmax=1.08 --samples 30
+   signoff sim signoff/sram.toml rnm --corner tt,ss,ff,sf,fs --samples 30 --at vmax=1.08 --at temp=0,70
 
-Read margin, assisted (VMC at Vmax 1.08 V), 30 samples at each corner and
-temperature, worst mean minus three sigma of the two temperatures:
+======  ==============  ==============  =====================
+Corner  Mean 0 C, mV    Mean 70 C, mV   Worst mean - 3 sigma
+======  ==============  ==============  =====================
+tt      388             360             343 mV (70 C)
+ss      407             384             366 mV (70 C)
+ff      366             337             320 mV (70 C)
+sf      412             386             369 mV (70 C)
+fs      360             332             314 mV (70 C)
+======  ==============  ==============  =====================
 
-======  =====================  ========================
-Corner  Worst mean - 3 sigma   At
-======  =====================  ========================
-tt      333 mV                 70 C
-ss      355 mV                 70 C
-ff      311 mV                 70 C
-sf      358 mV                 70 C
-fs      305 mV                 70 C
-======  =====================  ========================
+Sigma is 6 mV everywhere, and every corner clears the specification's 100 mV.
 
-Every corner clears the specification's 100 mV.
+Write margin, 30 samples at each corner, temperature and Vmax. Every one of
+the 1200 draws resolved, and the highest flip point was 714 mV, well below
+the top of the sweep.
 
-Write margin, 30 samples at each corner, temperature and Vmax. Every draw
-that resolved flipped with BL above Va (the lowest was 605 mV), but some
-draws had already flipped when BL stood at the wordline level, so their
-margin is not resolved and the extraction stops with an error:
+.. code-block:: none
 
-======  ==================================  ==================================
-Corner  Vmax 1.08 V, 0 and 70 C unresolved  Vmax 1.32 V, resolved range, mV
-======  ==================================  ==================================
-tt      4 and 3 of 30                       610 to 1197 (0 C), 612 to 1025
-ss      4 and 4 of 30                       1 of 30 unresolved at 0 C, 605 to
-                                            1228 at 70 C
-ff      1 and 1 of 30                       616 to 953, 617 to 869
-sf      1 and 1 of 30                       606 to 1294, 608 to 1129
-fs      4 and 4 of 30                       613 to 1065, 614 to 937
-======  ==================================  ==================================
+   signoff sim signoff/sram.toml wm --corner tt,ss,ff,sf,fs --samples 30 --at vmax=1.08,1.32 --at temp=0,70
 
-An unresolved draw is a cell that flips towards the written value from the
-BLB side alone, because the access on the zero node, with its gate at Vmax,
-overpowers the pull-down whose gate is only at Va. Such a cell writes, but
-the row cannot be judged until the sweep resolves it. A wider pull-down
-reduces the count (1.00 um left 1 of 30 at ss, 0 C, Vmax 1.08 V) at the cost
-of retention leakage.
+======  ==========================  ==========================
+Corner  Vmax 1.08 V, worst          Vmax 1.32 V, worst
+        mean - 3 sigma, mV          mean - 3 sigma, mV
+======  ==========================  ==========================
+tt      444 (0 C)                   559 (0 C)
+ss      372 (0 C)                   539 (0 C)
+ff      481 (0 C)                   571 (70 C)
+sf      439 (0 C)                   551 (0 C)
+fs      415 (0 C)                   566 (0 C)
+======  ==========================  ==========================
 
-The conventional write at Va = Vmax = 1.08 V, sf, gave a worst mean minus
-three sigma of 210 mV (0 C), with 70 C between 245 and 323 mV.
+The conventional write, with Va = Vmax = 1.08 V and so no assist, is the
+tightest write. The wider pull-down and narrower access cost it about 80 mV.
+
+.. code-block:: none
+
+   signoff sim signoff/sram.toml wm --corner sf --samples 30 --at vdd=1.08 --at vmax=1.08 --at temp=0,70
+
+======  =========  ==========  ==================
+Temp    Mean mV    Sigma mV    Mean - 3 sigma mV
+======  =========  ==========  ==================
+0 C     192        21.7        127
+70 C    209        21.8        144
+======  =========  ==========  ==================
+
+Hold margin at tt, 27 C, Va 0.7 V, Vmax 1.2 V, 30 samples: mean 254 mV,
+sigma 6.7 mV, mean minus three sigma 234 mV.
+
+.. code-block:: none
+
+   signoff sim signoff/sram.toml hold --corner tt --samples 30
 
 Whole macro
 -----------

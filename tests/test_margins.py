@@ -130,6 +130,22 @@ def test_main_prints_rnm(tmp_path, capsys):
     assert float(printed.split("=")[1]) == pytest.approx(400, abs=5)
 
 
+def test_main_prints_hold(tmp_path, capsys):
+    forced_q, forced_qb = butterfly(0.62, 0.45)
+    names = ["v-sweep", "v(x1.q)", "v(x1.qb)"]
+    write_wrdata(tmp_path / "hold_forced_q.txt", names, [forced_q[:, 0], forced_q[:, 0], forced_q[:, 1]])
+    write_wrdata(tmp_path / "hold_forced_qb.txt", names, [forced_qb[:, 1], forced_qb[:, 0], forced_qb[:, 1]])
+    assert margins.main(["hold", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out.strip()
+    assert printed.startswith("hold_mv = ")
+    assert float(printed.split("=")[1]) == pytest.approx(380, abs=5)
+
+
+def test_main_hold_ignores_read_files(capsys):
+    assert margins.main(["hold", "--dir", CASES]) == 1
+    assert "hold_forced_q.txt: missing" in capsys.readouterr().err
+
+
 def test_main_prints_wm(tmp_path, capsys):
     bitline, q, qb = write_sweep(0.301)
     write_wrdata(tmp_path / "wm_sweep.txt", ["v-sweep", "v(bl)", "v(x1.q)", "v(x1.qb)"], [bitline, bitline, q, qb])

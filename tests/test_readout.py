@@ -147,3 +147,49 @@ def test_addressing_catches_extra_wordline():
     operations = patterns.addressing_operations()
     waves = wordline_waves(operations, lambda where: [where, (where + 1) % 32] if where == 5 else [where])
     assert readout.wrong_wordlines(waves, operations) == 1
+
+
+def release_waves(wordline_fall_ns, precharge_ns, write_off_ns, edge_ns=350.0):
+    """A write at edge_ns: wordline high from +6 ns to the given fall, PCHB and WE high until their own ends."""
+    time = numpy.arange(0.0, (edge_ns + 60.0) * 1e-9, 0.02e-9)
+    after = lambda ns: time >= (edge_ns + ns) * 1e-9
+    wordline = numpy.where(after(6.0) & ~after(wordline_fall_ns), 1.2, 0.0)
+    precharge = numpy.where(after(0.5) & ~after(precharge_ns), VA, 0.0)
+    write = numpy.where(after(0.5) & ~after(write_off_ns), VA, 0.0)
+    return {"time": time, "v(va)": numpy.full_like(time, VA), "v(xdut.b1_lwl15)": wordline,
+            "v(xdut.pchb1)": precharge, "v(xdut.we1)": write}
+
+
+def test_write_release_known_margin():
+    assert readout.write_release_ns(release_waves(12.0, 15.0, 15.0), 350.0) == pytest.approx(3.0, abs=0.05)
+
+
+def test_write_release_takes_earlier_release_in_either_order():
+    assert readout.write_release_ns(release_waves(12.0, 13.0, 16.0), 350.0) == pytest.approx(1.0, abs=0.05)
+    assert readout.write_release_ns(release_waves(12.0, 16.0, 13.0), 350.0) == pytest.approx(1.0, abs=0.05)
+
+
+def test_write_release_negative_when_precharge_returns_early():
+    assert readout.write_release_ns(release_waves(12.0, 10.0, 15.0), 350.0) == pytest.approx(-2.0, abs=0.05)
+
+
+def test_write_release_fails_without_wordline():
+    waves = release_waves(12.0, 15.0, 15.0)
+    waves["v(xdut.b1_lwl15)"][:] = 0.0
+    with pytest.raises(readout.ReadoutError, match="never rose"):
+        readout.write_release_ns(waves, 350.0)
+
+
+def test_rail_rise_picks_worst_rail_in_either_order():
+    time = numpy.linspace(0.0, 100e-9, 101)
+    base = {"time": time, "v(va)": numpy.full_like(time, VA)}
+    for name in readout.RAIL_COLUMNS[2:]:
+        base[name] = numpy.full_like(time, VA)
+    first, second = dict(base), dict(base)
+    first["v(xdut.b0_vmc)"] = numpy.where(time > 50e-9, VA + 0.040, VA)
+    first["v(xdut.b1_vwl)"] = numpy.where(time > 20e-9, VA + 0.010, VA)
+    second["v(xdut.b0_vmc)"] = numpy.where(time > 50e-9, VA + 0.010, VA)
+    second["v(xdut.b1_vwl)"] = numpy.where(time > 20e-9, VA + 0.040, VA)
+    assert readout.rail_rise_mv(first) == pytest.approx(40.0, abs=0.01)
+    assert readout.rail_rise_mv(second) == pytest.approx(40.0, abs=0.01)
+    assert readout.rail_rise_mv(base) == pytest.approx(0.0, abs=0.01)

@@ -1,0 +1,158 @@
+sense margin bench: bitline split at SAE on one column under mismatch, with the real SAE timing
+
+* SUPPLIES
+* Both rails are up from the start and VAOK is held at Vmax, because the bench reads one word and
+* does not cover power-up.
+VVMAX VMAX_SRC 0 {vmax}
+RVMAX VMAX_SRC VMAX 1
+VVA VA_SRC 0 {vdd}
+RVA VA_SRC VA 1
+VTB VA_TB 0 {vdd}
+RVAOK VMAX VAOK 1k
+
+* STIMULUS
+* One read of row 15 in block 0. Ideal steps feed sg13g2 buffers on the bench supply VA_TB.
+VS_CLK S_CLK 0 pwl(0 0 5n 0 5.1n {vdd})
+XB_CLK CLK S_CLK VA_TB 0 sg13g2_buf_2
+VS_LOW S_LOW 0 0
+VS_HIGH S_HIGH 0 {vdd}
+XB_CEN CEN S_LOW VA_TB 0 sg13g2_buf_2
+XB_WEN WEN S_HIGH VA_TB 0 sg13g2_buf_2
+XB_A0 A0 S_HIGH VA_TB 0 sg13g2_buf_2
+XB_A1 A1 S_HIGH VA_TB 0 sg13g2_buf_2
+XB_A2 A2 S_HIGH VA_TB 0 sg13g2_buf_2
+XB_A3 A3 S_HIGH VA_TB 0 sg13g2_buf_2
+XB_A4 A4 S_LOW VA_TB 0 sg13g2_buf_2
+XB_D0 D0 S_LOW VA_TB 0 sg13g2_buf_2
+XB_D1 D1 S_LOW VA_TB 0 sg13g2_buf_2
+XB_D2 D2 S_LOW VA_TB 0 sg13g2_buf_2
+XB_D3 D3 S_LOW VA_TB 0 sg13g2_buf_2
+XB_D4 D4 S_LOW VA_TB 0 sg13g2_buf_2
+XB_D5 D5 S_LOW VA_TB 0 sg13g2_buf_2
+XB_D6 D6 S_LOW VA_TB 0 sg13g2_buf_2
+XB_D7 D7 S_LOW VA_TB 0 sg13g2_buf_2
+XB_ASSIST_OFF ASSIST_OFF S_LOW VA_TB 0 sg13g2_buf_2
+
+* CONTROL AND DECODE
+XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 ASSIST_OFF
++ OUT S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1
++ WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VAOK VA 0 control
+XDEC RA0 RA1 RA2 RA3 DEC_EN GWL0 GWL1 GWL2 GWL3 GWL4 GWL5 GWL6 GWL7 GWL8 GWL9 GWL10 GWL11 GWL12 GWL13
++ GWL14 GWL15 VA 0 row_decoder
+RS0_1 S0_1 0 1k
+RS0_2 S0_2 0 1k
+RS0_3 S0_3 0 1k
+RS0_4 S0_4 0 1k
+RS0_5 S0_5 0 1k
+RS0_6 S0_6 0 1k
+RS0_7 S0_7 0 1k
+RS1_0 S1_0 0 1k
+RS1_1 S1_1 0 1k
+RS1_2 S1_2 0 1k
+RS1_3 S1_3 0 1k
+RS1_4 S1_4 0 1k
+RS1_5 S1_5 0 1k
+RS1_6 S1_6 0 1k
+RS1_7 S1_7 0 1k
+
+* CONTROL LOADS
+* Gate loads of the parts of both blocks left out, taken at 9 fF/um2 of gate plus overlap.
+CWLEN0 WLEN0 0 45f $ 15 other wordline-driver enable inputs
+CWLEN1 WLEN1 0 48f $ 16 wordline-driver enable inputs of block 1
+CPCHB0 PCHB0 0 17.5f $ 7 other precharge gates
+CPCHB1 PCHB1 0 20f $ 8 precharge gates of block 1
+CWE0 WE0 0 77f $ 7 other write-driver enable pairs
+CWE1 WE1 0 88f $ 8 write-driver enable pairs of block 1
+CSAE0 SAE0 0 10f $ SAE wire across the block
+CSAE1 SAE1 0 74f $ 8 sense amplifiers of block 1 and the wire
+CDR0 DR0 0 2f $ block 1 write-driver data input
+
+* GLOBAL WORDLINES
+* Wire from the tiling estimate, plus the block 1 driver input on the row read.
+CGWL0 GWL0 0 12.32f
+CGWL1 GWL1 0 12.32f
+CGWL2 GWL2 0 12.32f
+CGWL3 GWL3 0 12.32f
+CGWL4 GWL4 0 12.32f
+CGWL5 GWL5 0 12.32f
+CGWL6 GWL6 0 12.32f
+CGWL7 GWL7 0 12.32f
+CGWL8 GWL8 0 12.32f
+CGWL9 GWL9 0 12.32f
+CGWL10 GWL10 0 12.32f
+CGWL11 GWL11 0 12.32f
+CGWL12 GWL12 0 12.32f
+CGWL13 GWL13 0 12.32f
+CGWL14 GWL14 0 12.32f
+CGWL15 GWL15 0 15.3f $ wire and the block 1 driver input
+
+* BLOCK 0 SUPPLIES
+XSEL RD0 WR0 VAOK VA VMAX VMC VWL 0 supply_selector
+CVMC VMC 0 101f $ mesh wire 45.12 fF and the supply junctions of the seven other columns, 112 cells at 0.5 fF
+CVWL VWL 0 37f $ wire 7.12 fF and 15 other wordline-driver supplies
+
+* ROW 15 WORDLINE
+XWL GWL15 WLEN0 LWL VA VWL 0 wl_driver
+CLWL LWL 0 8.66f $ wire 5.16 fF and the access gates of seven other cells
+
+* COLUMN 0
+* Row 15 holds 0 on BL's side and every other row holds the opposite value, so their access leakage
+* pulls BLB down against the split.
+XC0 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC1 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC2 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC3 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC4 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC5 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC6 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC7 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC8 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC9 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC10 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC11 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC12 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC13 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC14 BL BLB LWL_OFF VMC VMAX 0 bitcell
+XC15 BL BLB LWL VMC VMAX 0 bitcell
+RLWL_OFF LWL_OFF 0 1k $ local wordlines of the other rows, held low by their drivers
+CBL BL 0 7.12f
+CBLB BLB 0 7.12f
+XPC BL BLB PCHB0 VA 0 precharge
+XWD DR0 WE0 BL BLB VA 0 write_driver
+XSA BL BLB SAE0 OUT VA 0 sense_amp
+
+* OTHER SENSE AMPLIFIERS OF THE BLOCK
+* They load SAE0 with their own gates. Their bitlines sit at Va.
+XSA1 VA VA SAE0 OUT1 VA 0 sense_amp
+XSA2 VA VA SAE0 OUT2 VA 0 sense_amp
+XSA3 VA VA SAE0 OUT3 VA 0 sense_amp
+XSA4 VA VA SAE0 OUT4 VA 0 sense_amp
+XSA5 VA VA SAE0 OUT5 VA 0 sense_amp
+XSA6 VA VA SAE0 OUT6 VA 0 sense_amp
+XSA7 VA VA SAE0 OUT7 VA 0 sense_amp
+
+* INITIAL STATE
+.ic v(xctl.busy)=0 v(xc15.q)=0 v(xc0.qb)=0 v(xc1.qb)=0 v(xc2.qb)=0 v(xc3.qb)=0 v(xc4.qb)=0 v(xc5.qb)=0
++ v(xc6.qb)=0 v(xc7.qb)=0 v(xc8.qb)=0 v(xc9.qb)=0 v(xc10.qb)=0 v(xc11.qb)=0 v(xc12.qb)=0 v(xc13.qb)=0
++ v(xc14.qb)=0
+
+.control
+option method=gear reltol=1e-4 klu
+save v(CLK) v(VA) v(SAE0) v(BL) v(BLB) v(OUT) v(LWL) v(xc15.q)
+tran 0.2n 30n
+let va_half = 0.5*v(va)[0]
+meas tran t_clk when v(clk)=$&va_half rise=1
+meas tran t_sae when v(sae0)=$&va_half rise=1
+meas tran bl_sae find v(bl) at=$&t_sae
+meas tran blb_sae find v(blb) at=$&t_sae
+meas tran out_end find v(out) at=29.8n
+meas tran q_end find v(xc15.q) at=29.8n
+let split_mv = (blb_sae - bl_sae)*1000
+let sae_ns = (t_sae - t_clk)*1e9
+let read_right = (out_end lt va_half) and (q_end lt va_half)
+echo "sae_ns = $&sae_ns"
+echo "split_mv = $&split_mv"
+echo "read_right = $&read_right"
+.endc
+.end

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second set of cases came from a later reading of the plan
+and the specification. Each finding below carries the fix that the design took and the testbench or row that covers
+it. A row name refers to signoff/sram.toml or the locked limits it includes. Where a finding is only partly covered,
+the gap is listed in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Reverse short-channel effect: a longer nMOS leaks more, so longer cell channels raise retention leakage
+     - high
+     - Cell devices at 0.13 um except the access, which is one step longer (0.14 um) after an Ion and Ioff sweep
+     - ionoff bench (sweep in doc/measurements.rst); retention_leakage
+   * - 2
+     - Conventional write at Va = Vmax = 1.08 V, sf, 0 C fails with a narrow access
+     - high
+     - Access about 0.30 um wide, pull-down widened for the read ratio
+     - write_margin_conventional; assist_off_conventional (pattern with ASSIST_OFF high at 1.08 V, sf, 0 C)
+   * - 3
+     - Read current of the −3 sigma cell too low for the SAE timing at ss and sf, 0 C
+     - high
+     - Wide access; SAE timed from measurement; the split at SAE checked under mismatch
+     - iread bench and read_current_3sigma; read_access; sensemargin bench (see signoff/pending)
+   * - 4
+     - Write cycle end: precharge returns while the local wordline is still at Vmax
+     - high
+     - WE, precharge and RD or WR are released by BUSY, which falls two delay stages after WLEN and after the
+       wordline fall that the wldrv bench measures
+     - write_release (access bench at sf and ss, Vmax 1.32 V); function_corners
+   * - 5
+     - Power-up with Va at 0 V: undriven level shifters turn Vmax headers on
+     - high
+     - va_detect holds both Vmax headers off and both Va headers on until Va is up; BUSY is also held reset
+       until VAOK
+     - startup_vmax_current (powerup bench, 10 samples at every corner); va_detect_powerup
+   * - 6
+     - Write margin clipped by draws that flip with BL at Va, so mean − 3 sigma is meaningless
+     - high
+     - Continuous write margin from a sweep that starts at the wordline level and runs below ground
+     - tests/test_margins.py; write_margin
+   * - 7
+     - Square butterfly margins cannot go negative
+     - high
+     - Signed butterfly margin in rotated coordinates
+     - tests/test_margins.py (monostable pair); read_noise_margin; model_agreement (model not built yet)
+   * - 8
+     - CPU time of the whole-macro benches
+     - high
+     - One access timed first; whole-macro benches have minutes = 60; faults aimed at short benches
+     - doc/measurements.rst (whole macro); the CI run time in the README
+   * - 9
+     - Assisted minimum Va below the level shifters' reach
+     - medium
+     - Assisted minimum Va is the larger of the margin crossing and the shifters' lowest working Va
+     - ls bench (shifter flip against Va); assist_off_vmin_gap (model not built yet)
+   * - 10
+     - Bench cells on the measured rail inflate leakage and current figures
+     - medium
+     - Bench buffers and loads on their own supply VA_TB
+     - retention, activity and powerup benches
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No row checks the bitline split at SAE against the sense amplifier's offset, because the pattern and access
+       benches run without mismatch
+     - high
+     - A one-column bench with the real control timing under mismatch, held against six offset sigmas
+     - sensemargin bench and sense_offset
+   * - 2
+     - The pattern passes with the block address ignored and most of the row decoder wrong
+     - high
+     - The pattern writes the checkerboard to block 0 and its inverse to block 1, then swaps them; a separate
+       bench requires exactly the addressed local wordline for all 32 addresses
+     - function_typical, function_corners; addressing
+   * - 3
+     - Assist-off mode never runs on transistors, and its write pulse is sized only for the assisted write
+     - high
+     - A pattern with ASSIST_OFF high that also checks VMC and VWL stay at Va
+     - assist_off_function, assist_off_rails, assist_off_conventional
+   * - 4
+     - ASSIST_OFF may change in the middle of an access
+     - medium
+     - ASSIST_OFF is registered on CLK and loads only on an edge that captures CEN high
+     - control netlist; the self-test bench (not built yet) will drive the pin
+   * - 5
+     - With floating bitlines the retention figure misses the access leakage
+     - medium
+     - Bitlines are held at Va by precharge while idle, so no bitline floats
+     - retention_leakage
