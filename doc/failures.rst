@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Attempts at a limit that is still missed are numbered under
+that limit, with the figure each attempt gave.
+
+Control
+-------
+
+Wordlines never rose
+   The first addressing run raised no local wordline in 30 of 32 accesses (32 wrong wordlines). The delay-chain taps
+   in the control netlist were named D1 to D3, which are also the names of its data input ports, so the chain was
+   tied to the write data. The taps are now TAP1, TAP2, TAP2Q and TAP3, and the addressing bench finds no wrong
+   wordline at tt.
+
+Whole-macro power-up stalled the simulator
+   A whole-macro run that ramped Vmax and then Va stopped with "time step too small" at the moment VAOK rose, near
+   Va 0.52 V. At that Va the standard-cell logic is below threshold, so BUSY, RD and WR sat at mid-rail, and the
+   selectors switched both blocks while the array resolved. Without the bitcells the same run completed. Two changes
+   were made. BUSY is now held reset until VAOK, so no half-powered access reaches the selectors. The pattern,
+   access, activity and retention benches start from an operating point with both rails up and the cells set to a
+   known state. The power-up case keeps its own bench, with Va at 0 V and no array activity.
+
+Bitcell
+-------
+
+Write margin unresolved
+   With the first sizing (pull-down 0.60/0.13 um, access 0.30/0.14 um), 1 to 4 draws in 30 at every corner flipped
+   with BL still at the wordline level, because the access of the zero node, gated at Vmax, lifts that node past the
+   trip point of the other side. No mean minus three sigma existed. The pull-down is now 0.90 um and the access
+   0.20 um wide, and all 1200 draws resolve (worst mean minus three sigma 372 mV at ss, 0 C, Vmax 1.08 V).
+
+Wide write-margin spread
+   Even the resolved draws of the first sizing had a long upper tail (sigma up to 190 mV). The same resizing brought
+   sigma to 66 mV at most.
+
+Rail blocks
+-----------
+
+Level shifter leakage from the halo
+   Shifter pull-downs drawn at 0.20 um leaked 3.5 nA each at ff, 70 C, because the halo lowers the threshold of
+   longer nMOS in this PDK. They are now 1.30/0.13 um, and the pMOS that are off while idle are drawn 0.40 to
+   0.50 um long, which cuts their leakage by three to nine times.
+
+Selector leakage
+   Two supply selectors leaked 80 nA at ff, 70 C against a 20 nA share. Long idle-off pMOS and 0.40 um Vmax headers
+   brought it to 19.2 nA, at the cost of 30% more charge from Vmax per read and a slower VMC rise at ss
+   (2.61 ns against the 3 ns limit).
+
+Wordline driver slow and leaky
+   The first driver (NAND, inverter, shifter, output inverter) took 1.06 ns to raise the wordline at ss and leaked
+   10.7 nA idle at ff, 70 C. The row AND now sits in the shifter's own pull-down, which removes two stages. The rise
+   is 0.80 to 0.85 ns at ss and the leakage 2.9 nA, still above the 20 nA share for 32 drivers.
+
+Oversized shifter load
+   Widening the merged shifter's load pMOS to 0.30 um, to speed the wordline fall, made it fight the pull-down at
+   Vmax 1.32 V, and the write rise grew to 3.14 ns at ss. It went back to 0.15/0.30 um.
+
+Va detector leakage and power-up state
+   Without capacitors the skewed latch powered up with VAOK high at tt and ff. MOS capacitors fixed that but drew
+   15.8 nA at ff, 70 C. MIM capacitors of about 24 fF (LOW to VSS, HIGH to VMAX) keep VAOK low in all 50 power-up
+   runs with a static current of 3.4 nA at ff, 70 C.
+
+Column
+------
+
+Sense amplifier slower than 1 ns
+   The first StrongARM with an SR latch of two NAND2 gates resolved 100 mV in 1.38 ns (+) and 2.72 ns (−) at ss,
+   0 C. At Va 0.7 V both thresholds are about 0.55 V, so the NAND pMOS turns on late and a reset takes two gate
+   delays. See signoff/pending for where it stands.
