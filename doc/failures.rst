@@ -64,7 +64,37 @@ Va detector leakage and power-up state
 Column
 ------
 
-Sense amplifier slower than 1 ns
-   The first StrongARM with an SR latch of two NAND2 gates resolved 100 mV in 1.38 ns (+) and 2.72 ns (−) at ss,
-   0 C. At Va 0.7 V both thresholds are about 0.55 V, so the NAND pMOS turns on late and a reset takes two gate
-   delays. See signoff/pending for where it stands.
+Sense amplifier slower than 1 ns at ss
+   The resolve time of 100 mV at ss, 0 C is still over 1 ns, and the rows stay in signoff/pending.
+
+   1. The first StrongARM with an SR latch of two NAND2 gates resolved in 1.38 ns (BL high) and 2.72 ns (BLB
+      high). At Va 0.7 V and 0 C both thresholds are about 0.55 V, so each NAND switches only once SL or SR is
+      below about 0.2 V, and the falling edge needs two gate delays. Its 120 fF stand-in for SAE also understated
+      the load of eight real tails.
+   2. Sweeps of the tail, input pair, latch and NAND sizes, without the inner-node reset and with the NAND inputs
+      swapped, gave at best 0.99 and 1.70 ns, with a larger offset. A double-tail latch decided wrongly at ss.
+   3. The output latch became a direct pMOS pull-up from SL and SR with skewed inverters driving nMOS pull-downs,
+      the reset pMOS grew to 1.2 um and SAE got the load of seven real amplifiers. The offset sigma is 6.3 to
+      8.3 mV at every corner and the resolve time 1.20 and 1.28 ns at ss (0.83 ns at sf). The latch pMOS stays
+      off until the winning node falls below about 0.2 V while the losing node sags, so the next step is a
+      decision stage that does not wait on a pMOS threshold.
+
+Sense amplifier offset at ff
+   With 0.4 um reset devices the offset sigma was 14.9 mV at ff, because the reset pMOS are still on as the tail
+   starts and their mismatch adds in. Wider resets (1.2 um) and 2.0 um latch nMOS brought it to 8.3 mV.
+
+Retention leakage
+-----------------
+
+The specification's limit is 1 nA a bit at ff, 70 C, Va 0.7 V, Vmax 1.32 V. It is missed, and the row stays in
+signoff/pending with its best figure.
+
+1. Supply selectors: two leaked 80 nA. Long idle-off pMOS brought them to 19.2 nA (see Selector leakage).
+2. Wordline drivers: one leaked 10.7 nA, and the merged row AND brought it to 2.9 nA (see Wordline driver).
+3. Whole macro with both: 5.30 nA a bit (1335 nA from VA, 21.9 nA from VMAX). A meter on each block group's VA
+   feed shows the control's kit cells at 401 nA, the sense amplifiers at 391 nA, the cell blocks at 245 nA and
+   the bitline leakage through precharge at 233 nA. The cells alone are about 0.85 nA a bit, because the 0.90 um
+   pull-down that the write margin needs leaks 0.77 nA a micron. Meeting the limit needs the periphery's
+   leakage cut by about five times, for example long-channel pMOS in the sense amplifier's output stage, short
+   write-driver nMOS (longer nMOS leak more in this PDK) and a control with fewer and smaller kit cells, or a
+   retention state that gates the periphery.

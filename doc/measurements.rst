@@ -222,3 +222,81 @@ sigma 6.7 mV, mean minus three sigma 234 mV.
 
 Whole macro
 -----------
+
+These figures come from the first whole-macro run of every bench (``signoff
+run signoff/sram.toml -j 6``) on the schematic, with the sense amplifier
+before its last resizing. The pattern bench was then run again at tt with the
+final sense amplifier.
+
+CPU time
+~~~~~~~~
+
+The whole macro holds about 3,300 transistors with the kit cells of the
+control. One access takes about 440 time steps at every corner (7,230 to
+7,850 accepted points for the 17 cycles of the pattern bench), and a pattern
+run took 21 to 24 minutes of wall time while six ran at once on the 8 cores,
+so about 1.3 minutes an access at ss. This is close to the review's estimate
+of two minutes an access. The first whole run of every bench took about
+75 minutes on 6 cores, shared with other simulations, so CI time is counted
+from it rather than from the plan's 25 to 45 minutes.
+
+Read access
+~~~~~~~~~~~
+
+Clock to the last Q bit at half of Va, for reads that turn every bit over,
+from the far word of block 1 and the near word of block 0, Vmax 1.08 V:
+
+.. code-block:: none
+
+   signoff sim signoff/sram.toml access --corner tt,ss,ff,sf,fs --at vmax=1.08 --at temp=0,70
+
+======  ===========  ============
+Corner  0 C, ns      70 C, ns
+======  ===========  ============
+tt      11.68        10.24
+ss      18.95        15.54
+ff      7.85         7.24
+sf      12.11        10.46
+fs      11.85        10.41
+======  ===========  ============
+
+The worst case is ss, 0 C, 1 ns inside the 20 ns limit. Most of it is the
+control's delay chain of kit delay cells, which is about three times slower
+at ss, 0 C than at ff, while the bitlines of a nominal cell are fully split
+well before SAE (the sense margin bench sees about 700 mV). The chain can be
+shortened by one stage before the drawn array adds its wiring.
+
+Supply current and retention
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Alternating writes and reads at 10 MHz, tt, Vmax 1.2 V: 9.83 uA from VA and
+2.78 uA from VMAX, 12.6 uA in all against the 15 uA limit.
+
+Retention at ff, 70 C, Va 0.7 V, Vmax 1.32 V, clock stopped, averaged over the
+last 200 ns: 1335 nA from VA and 21.9 nA from VMAX, so 5.30 nA a bit against
+the 1 nA limit. To find where it goes, a copy of that deck was run by hand
+with a 0 V meter in the VA feed of each group of blocks (not a committed
+bench):
+
+==============================================  ======
+Group                                           nA
+==============================================  ======
+Control (kit registers, gates, delay cells)     401
+Sense amplifiers (16)                           391
+Cell blocks through their Va headers            245
+Precharge, feeding the bitline leakage          233
+Row decoder                                     45
+Write drivers                                   18
+Wordline drivers (VA pin)                       1.6
+Va detector                                     0.02
+==============================================  ======
+
+The cells themselves account for about 0.85 nA a bit, so the periphery, and
+above all the kit logic and the sense amplifiers, carry the miss.
+
+Power-up
+~~~~~~~~
+
+With Va held at 0 V and Vmax ramped over 2 us, the current from VMAX after the
+ramp stayed between 0.004 and 0.03 uA in the runs read so far (limit 1 uA),
+and VAOK stayed low.
