@@ -32,7 +32,7 @@ First review
      - Read current of the −3 sigma cell too low for the SAE timing at ss and sf, 0 C
      - high
      - Wide access; SAE timed from measurement; the split at SAE checked under mismatch
-     - iread bench and read_current_3sigma; read_access; sensemargin bench (see signoff/pending)
+     - read_current_3sigma; read_access; sense_split and sense_read (sensemargin bench)
    * - 4
      - Write cycle end: precharge returns while the local wordline is still at Vmax
      - high
@@ -88,7 +88,7 @@ Second review
        benches run without mismatch
      - high
      - A one-column bench with the real control timing under mismatch, held against six offset sigmas
-     - sensemargin bench and sense_offset
+     - sense_split and sense_read (sensemargin bench, ss and sf at 0 C); sense_offset at every corner
    * - 2
      - The pattern passes with the block address ignored and most of the row decoder wrong
      - high

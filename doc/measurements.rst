@@ -298,5 +298,5 @@ Power-up
 ~~~~~~~~
 
 With Va held at 0 V and Vmax ramped over 2 us, the current from VMAX after the
-ramp stayed between 0.004 and 0.03 uA in the runs read so far (limit 1 uA),
-and VAOK stayed low.
+ramp was 0.003 to 0.033 uA over the 50 runs (10 mismatch samples at each
+corner, limit 1 uA), the highest at ff.
