@@ -104,17 +104,22 @@ def readout_deck(title, operations, data_file, assist_off=False, extra=None):
     return "\n".join(lines) + "\n"
 
 
+def supply_averages(start_ns, stop_ns):
+    """Control lines that run the transient and average the current of each macro rail pin."""
+    return [".control", "option method=gear reltol=1e-4 klu", "save i(VVA) i(VVMAX)",
+            f"tran 5n {stop_ns:g}n",
+            f"meas tran va_avg avg i(VVA) from={start_ns:g}n to={stop_ns:g}n",
+            f"meas tran vmax_avg avg i(VVMAX) from={start_ns:g}n to={stop_ns:g}n"]
+
+
 def activity_deck():
     operations = patterns.activity_operations()
     first = patterns.START_NS + patterns.PERIOD_NS
     stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS
     lines = ["activity bench: alternating writes and reads at 10 MHz", GENERATED] + supplies()
     lines += stimulus_and_macro(operations) + initial_state(operations)
-    lines += [".control", "option method=gear reltol=1e-4 klu", "save i(VVA) i(VVMAX)",
-              f"tran 5n {stop:g}n",
-              f"meas tran va_avg avg i(VVA) from={first:g}n to={stop:g}n",
-              f"meas tran vmax_avg avg i(VVMAX) from={first:g}n to={stop:g}n",
-              "let va_ua = -va_avg * 1e6", "let vmax_ua = -vmax_avg * 1e6",
+    lines += supply_averages(first, stop)
+    lines += ["let va_ua = -va_avg * 1e6", "let vmax_ua = -vmax_avg * 1e6",
               "let supply_ua = va_ua + vmax_ua",
               'echo "va_ua = $&va_ua"', 'echo "vmax_ua = $&vmax_ua"', 'echo "supply_ua = $&supply_ua"',
               ".endc", ".end"]
@@ -127,11 +132,8 @@ def retention_deck():
     stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS + idle_ns
     lines = ["retention bench: power-up, two writes, clock stopped", GENERATED] + supplies()
     lines += stimulus_and_macro(operations) + initial_state(operations)
-    lines += [".control", "option method=gear reltol=1e-4 klu", "save i(VVA) i(VVMAX)",
-              f"tran 5n {stop:g}n",
-              f"meas tran va_avg avg i(VVA) from={stop - 200:g}n to={stop:g}n",
-              f"meas tran vmax_avg avg i(VVMAX) from={stop - 200:g}n to={stop:g}n",
-              "let leakage_na_per_bit = (abs(va_avg) + abs(vmax_avg)) * 1e9 / 256",
+    lines += supply_averages(stop - 200, stop)
+    lines += ["let leakage_na_per_bit = (abs(va_avg) + abs(vmax_avg)) * 1e9 / 256",
               "let va_na = abs(va_avg) * 1e9", "let vmax_na = abs(vmax_avg) * 1e9",
               'echo "va_na = $&va_na"', 'echo "vmax_na = $&vmax_na"',
               'echo "leakage_na_per_bit = $&leakage_na_per_bit"', ".endc", ".end"]
