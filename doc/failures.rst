@@ -8,7 +8,8 @@ Control
 -------
 
 Wordlines never rose
-   The first addressing run raised no local wordline in 30 of 32 accesses (32 wrong wordlines). The delay-chain taps
+   The first addressing run raised no local wordline in 30 of 32 accesses and one extra wordline in the other two
+   (32 wrong wordlines). The delay-chain taps
    in the control netlist were named D1 to D3, which are also the names of its data input ports, so the chain was
    tied to the write data. The taps are now TAP1, TAP2, TAP2Q and TAP3, and the addressing bench finds no wrong
    wordline at tt.
@@ -94,7 +95,8 @@ signoff/pending with its best figure.
 3. Whole macro with both: 5.30 nA a bit (1335 nA from VA, 21.9 nA from VMAX). A meter on each block group's VA
    feed shows the control's kit cells at 401 nA, the sense amplifiers at 391 nA, the cell blocks at 245 nA and
    the bitline leakage through precharge at 233 nA. The cells alone are about 0.85 nA a bit, because the 0.90 um
-   pull-down that the write margin needs leaks 0.77 nA a micron. Meeting the limit needs the periphery's
-   leakage cut by about five times, for example long-channel pMOS in the sense amplifier's output stage, short
-   write-driver nMOS (longer nMOS leak more in this PDK) and a control with fewer and smaller kit cells, or a
-   retention state that gates the periphery.
+   pull-down that the write margin needs leaks 0.77 nA a micron. The cells alone take about 217 nA of the
+   256 nA that the limit allows the macro, so the periphery would have to fall from about 1.1 uA to under 40 nA.
+   That needs long-channel pMOS in the sense amplifier's output stage, short write-driver nMOS (longer nMOS leak
+   more in this PDK) and a control with fewer and smaller kit cells, or a retention state that gates the
+   periphery.
