@@ -223,10 +223,9 @@ sigma 6.7 mV, mean minus three sigma 234 mV.
 Whole macro
 -----------
 
-These figures come from the first whole-macro run of every bench (``signoff
-run signoff/sram.toml -j 6``) on the schematic, with the sense amplifier
-before its last resizing. The pattern bench was then run again at tt with the
-final sense amplifier.
+These figures come from the schematic, printed by ``.ci/run`` on a clean
+clone of commit fc76073 (``signoff run signoff/sram.toml`` on 8 cores), except
+where a paragraph names another run.
 
 CPU time
 ~~~~~~~~
@@ -236,9 +235,11 @@ control. One access takes about 440 time steps at every corner (7,230 to
 7,850 accepted points for the 17 cycles of the pattern bench), and a pattern
 run took 21 to 24 minutes of wall time while six ran at once on the 8 cores,
 so about 1.3 minutes an access at ss. This is close to the review's estimate
-of two minutes an access. The first whole run of every bench took about
-75 minutes on 6 cores, shared with other simulations, so CI time is counted
-from it rather than from the plan's 25 to 45 minutes.
+of two minutes an access. These times come from the first whole run of every
+bench (``signoff run signoff/sram.toml -j 6``, 4290 s of sign-off time while
+other simulations shared the machine). On a quiet machine ``.ci/run`` took
+50 minutes on 8 cores (2988 s of sign-off time, 374 CPU minutes), against the
+plan's 25 to 45 minutes.
 
 Read access
 ~~~~~~~~~~~
@@ -253,14 +254,14 @@ from the far word of block 1 and the near word of block 0, Vmax 1.08 V:
 ======  ===========  ============
 Corner  0 C, ns      70 C, ns
 ======  ===========  ============
-tt      11.68        10.24
-ss      18.95        15.54
-ff      7.85         7.24
-sf      12.11        10.46
-fs      11.85        10.41
+tt      11.76        10.32
+ss      19.08        15.65
+ff      7.91         7.30
+sf      12.19        10.54
+fs      11.96        10.51
 ======  ===========  ============
 
-The worst case is ss, 0 C, 1 ns inside the 20 ns limit. Most of it is the
+The worst case is ss, 0 C, 0.9 ns inside the 20 ns limit. Most of it is the
 control's delay chain of kit delay cells, which is about three times slower
 at ss, 0 C than at ff, while the bitlines of a nominal cell are fully split
 well before SAE (the sense margin bench sees about 700 mV). The chain can be
@@ -269,14 +270,15 @@ shortened by one stage before the drawn array adds its wiring.
 Supply current and retention
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Alternating writes and reads at 10 MHz, tt, Vmax 1.2 V: 9.83 uA from VA and
-2.78 uA from VMAX, 12.6 uA in all against the 15 uA limit.
+Alternating writes and reads at 10 MHz, tt, Vmax 1.2 V: 10.10 uA from VA and
+2.78 uA from VMAX, 12.9 uA in all against the 15 uA limit.
 
 Retention at ff, 70 C, Va 0.7 V, Vmax 1.32 V, clock stopped, averaged over the
-last 200 ns: 1335 nA from VA and 21.9 nA from VMAX, so 5.30 nA a bit against
-the 1 nA limit. To find where it goes, a copy of that deck was run by hand
-with a 0 V meter in the VA feed of each group of blocks (not a committed
-bench):
+last 200 ns: 1336 nA from VA and 21.9 nA from VMAX, so 5.30 nA a bit against
+the 1 nA limit. To find where it goes, a copy of the deck of the first whole
+run was run by hand with a 0 V meter in the VA feed of each group of blocks
+(not a committed bench). That run had an earlier sense amplifier sizing, and
+its total from VA was 1335 nA:
 
 ==============================================  ======
 Group                                           nA

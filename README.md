@@ -41,11 +41,11 @@ on the schematic only.
 | function_typical: checkerboard and inverse, tt | 0 bits | 0 bits | met (schematic) |
 | function_corners: the same at all five corners, Va 0.7 V | 0 bits | 0 bits at every corner | met on the schematic, not yet on the extracted array |
 | function_0v6 (stretch): the same at Va 0.6 V, tt | 0 bits | 0 bits | met (schematic) |
-| read_access: clock to Q, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 18.95 ns at ss, 0 C | met on the schematic, not yet on the extracted array |
+| read_access: clock to Q, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 19.08 ns at ss, 0 C | met on the schematic, not yet on the extracted array |
 | read_noise_margin: mean − 3 sigma | at least 100 mV | 313.7 mV at fs, 70 C | met |
 | write_margin: mean − 3 sigma | at least 100 mV | 372.5 mV at ss, 0 C, Vmax 1.08 V | met |
 | retention_leakage: ff, 70 C, Vmax 1.32 V | at most 1 nA a bit | 5.30 nA a bit | **missed**, pending |
-| supply_current: 10 MHz reads and writes, tt | at most 15 uA | 12.6 uA | met |
+| supply_current: 10 MHz reads and writes, tt | at most 15 uA | 12.9 uA | met |
 | startup_vmax_current: Va at 0 V, 10 samples a corner | at most 1 uA | 0.033 uA at ff | met |
 | assist_off_vmin_gap (model) | at least 100 mV | none | not built, pending |
 | model_agreement (model) | at most 50 mV | none | not built, pending |
@@ -56,13 +56,13 @@ The project's own rows, from the design review and the block targets of the arch
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | addressing: wrong local wordlines over all 32 addresses, tt | 0 | 0 | met |
-| write_release: wordline below 0.1 V before precharge or WE returns, Vmax 1.32 V | at least 0 ns | 3.59 ns at sf | met |
+| write_release: wordline below 0.1 V before precharge or WE returns, Vmax 1.32 V | at least 0 ns | 3.58 ns at sf | met |
 | assist_off_function: pattern with ASSIST_OFF high, tt | 0 bits | 0 bits | met |
 | assist_off_rails: VMC and VWL above Va with ASSIST_OFF high, tt | at most 30 mV | 22.6 mV | met |
 | assist_off_conventional: pattern with ASSIST_OFF high, Va = Vmax = 1.08 V, sf | 0 bits | 0 bits | met |
 | write_margin_conventional: Va = Vmax = 1.08 V, sf, mean − 3 sigma | at least 100 mV | 127.3 mV | met |
 | read_current_3sigma: ss and sf, 0 C | at least 0.6 uA | 1.44 uA at ss | met |
-| sense_split: bitline split at SAE, mean − 3 sigma, ss and sf, 0 C | at least 60 mV | 562.6 mV at ss (block bench run) | met in the block bench run |
+| sense_split: bitline split at SAE, mean − 3 sigma, ss and sf, 0 C | at least 60 mV | 562.6 mV at ss | met |
 | sense_offset: sigma | at most 10 mV | 8.26 mV at ff | met |
 | sense_resolve_pos, sense_resolve_neg: 100 mV at SAE | at most 1 ns | 1.20 and 1.28 ns at ss | **missed**, pending |
 | level_shifter_flip, Vmax 1.32 V | at most 1.5 ns | 1.25 ns at ss | met |
@@ -71,11 +71,10 @@ The project's own rows, from the design review and the block targets of the arch
 | va_detect_powerup, va_detect_static | at most 100 mV and 10 nA | 0.48 mV at ss, 3.18 nA at ff | met |
 | precharge_equalise, write_drive | at most 5 and 1 ns | 2.13 and 0.89 ns at ss | met |
 
-The figures of both tables were printed by `signoff run signoff/sram.toml -j 6` on the schematic on 2026-12-22
-(4290 s of sign-off time), except sense_split, which joined the configuration after that run. Its figure comes from
-the same bench run on its own through `signoff sim` (`sensemargin --corner ss,sf --samples 30 --at vmax=1.08
---at temp=0`) with the same cells.
-Each row's figure is its worst case over the corners and samples that the row names.
+The figures of both tables were printed by `.ci/run` on a clean clone of commit fc76073 with an empty HOME, on
+2026-12-22. Its `signoff run signoff/sram.toml` ended in SIGNOFF OPEN after 2988 s of sign-off time, and the whole
+script took 50 minutes on 8 cores. Each row's figure is its worst case over the corners and samples that the row
+names.
 
 ## Use
 
@@ -90,7 +89,8 @@ make pattern     # the checkerboard at tt, printing the bits read wrong (bit_err
 make test        # the tests that CI runs
 ```
 
-`make signoff` runs every check of `signoff/sram.toml`, and `.ci/run` is what CI runs. The netlists
+`make signoff` runs every check of `signoff/sram.toml` (about 50 minutes on 8 cores), and `.ci/run` is what CI
+runs. The netlists
 `cells/cell_block.sp` and `cells/sram256.sp` are written by `cells/tile.py`, and the whole-macro decks in `benches/` by
 `benches/make_decks.py`. CI rebuilds them and fails if they differ from the committed ones.
 
