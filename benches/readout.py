@@ -84,17 +84,7 @@ def bit_errors(waves, reads):
 
 def crossing_s(waves, name, start_s, stop_s, rising):
     """First time after start_s that a vector crosses half of Va in the given direction."""
-    time = waves["time"]
-    half = 0.5 * waves["v(va)"]
-    above = waves[name] > half
-    for index in range(1, len(time)):
-        if time[index] <= start_s or time[index - 1] > stop_s:
-            continue
-        if above[index] == rising and above[index - 1] != rising:
-            before = waves[name][index - 1] - half[index - 1]
-            after = waves[name][index] - half[index]
-            return time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
-    return None
+    return first_crossing_s(waves["time"], waves[name], 0.5 * waves["v(va)"], start_s, rising, stop_s)
 
 
 def access_ns(waves, reads):
@@ -125,13 +115,18 @@ def access_ns(waves, reads):
     return worst
 
 
-def first_crossing_s(time, values, level, start_s, rising):
-    """First time after start_s that values cross a fixed or per-sample level in one direction, or None."""
+def first_crossing_s(time, values, level, start_s, rising, stop_s=None):
+    """First crossing after start_s of a fixed or per-sample level in one direction, or None.
+
+    With stop_s, a crossing counts only if its sample interval starts no later than stop_s.
+    """
     level = numpy.broadcast_to(level, values.shape)
     above = values > level
     for index in range(1, len(time)):
         if time[index] <= start_s:
             continue
+        if stop_s is not None and time[index - 1] > stop_s:
+            return None
         if above[index] == rising and above[index - 1] != rising:
             before = values[index - 1] - level[index - 1]
             after = values[index] - level[index]
