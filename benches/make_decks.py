@@ -169,16 +169,9 @@ def addressing_deck():
     for pin, steps in levels(operations, assist_off=False).items():
         lines.append(f"VS_{pin} S_{pin} 0 {pwl(steps)}")
         lines.append(f"XB_{pin} {pin} S_{pin} VA_TB 0 sg13g2_buf_2")
-    sense = " ".join(f"S{block}_{bit}" for block in range(2) for bit in range(8))
-    q = " ".join(f"Q{bit}" for bit in range(8))
-    lines += ["", "* ROW PATH",
-              f"XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 ASSIST_OFF {sense} {q}",
-              "+ RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1",
-              "+ WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VAOK VA 0 control",
-              "XDEC RA0 RA1 RA2 RA3 DEC_EN " + " ".join(f"GWL{row}" for row in range(16)) + " VA 0 row_decoder",
-              "XVAD VA VMAX VAOK 0 va_detect"]
+    lines += ["", "* ROW PATH"] + tile.control_and_decode("0")
     # Sense outputs held low: the bench reads wordlines, not data.
-    for name in sense.split():
+    for name in tile.sense_outputs().split():
         lines.append(f"R{name} {name} 0 1k")
     for row in range(16):
         lines.append(f"CGWL{row} GWL{row} 0 {tile.femto(tile.GLOBAL_WORDLINE_UM)}")

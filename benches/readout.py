@@ -83,7 +83,7 @@ def bit_errors(waves, reads):
 
 
 def crossing_s(waves, name, start_s, stop_s, rising):
-    """First time after start_s that a vector crosses half of Va in the given direction."""
+    """First time after start_s that a vector crosses half of Va in the given direction (stop_s may be None)."""
     return first_crossing_s(waves["time"], waves[name], 0.5 * waves["v(va)"], start_s, rising, stop_s)
 
 
@@ -142,12 +142,12 @@ def write_release_ns(waves, edge_ns):
     """
     time = waves["time"]
     start = edge_ns * 1e-9
-    risen = first_crossing_s(time, waves["v(xdut.b1_lwl15)"], 0.5 * waves["v(va)"], start, rising=True)
+    risen = crossing_s(waves, "v(xdut.b1_lwl15)", start, None, rising=True)
     if risen is None:
         raise ReadoutError(f"the local wordline never rose after {edge_ns:g} ns")
     fallen = first_crossing_s(time, waves["v(xdut.b1_lwl15)"], RELEASE_LEVEL_V, risen, rising=False)
-    precharge = first_crossing_s(time, waves["v(xdut.pchb1)"], 0.5 * waves["v(va)"], start + 1e-9, rising=False)
-    write_off = first_crossing_s(time, waves["v(xdut.we1)"], 0.5 * waves["v(va)"], start + 1e-9, rising=False)
+    precharge = crossing_s(waves, "v(xdut.pchb1)", start + 1e-9, None, rising=False)
+    write_off = crossing_s(waves, "v(xdut.we1)", start + 1e-9, None, rising=False)
     if None in (fallen, precharge, write_off):
         raise ReadoutError(f"the write at {edge_ns:g} ns did not end")
     return (min(precharge, write_off) - fallen) * 1e9
@@ -191,14 +191,12 @@ def main(argv):
         return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if argv[1] == "pattern":
+        if argv[1] in ("pattern", "assist_off"):
             waves = load(folder / "pattern.txt")
             print(f"bit_errors = {bit_errors(waves, patterns.reads(patterns.pattern_operations()))}")
-        elif argv[1] == "assist_off":
-            waves = load(folder / "pattern.txt")
-            print(f"bit_errors = {bit_errors(waves, patterns.reads(patterns.pattern_operations()))}")
-            rails = load(folder / "rails.txt", RAIL_COLUMNS)
-            print(f"rail_rise_mv = {rail_rise_mv(rails):.2f}")
+            if argv[1] == "assist_off":
+                rails = load(folder / "rails.txt", RAIL_COLUMNS)
+                print(f"rail_rise_mv = {rail_rise_mv(rails):.2f}")
         elif argv[1] == "addressing":
             waves = load(folder / "addressing.txt", WORDLINE_COLUMNS)
             print(f"wrong_wordlines = {wrong_wordlines(waves, patterns.addressing_operations())}")

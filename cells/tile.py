@@ -49,16 +49,24 @@ def cell_block():
     return "\n".join(lines) + "\n"
 
 
+def sense_outputs():
+    return " ".join(f"S{block}_{bit}" for block in range(BLOCKS) for bit in range(COLUMNS))
+
+
+def control_and_decode(ground):
+    """The control, row decoder and Va detector instances, shared with the testbenches that leave the array out."""
+    return [f"XCTL CLK CEN WEN {bus('A', 5)} {bus('D', 8)} ASSIST_OFF",
+            f"+ {sense_outputs()} {bus('Q', 8)} {bus('RA', 4)} DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1",
+            f"+ WE0 WE1 SAE0 SAE1 {bus('DR', 8)} VAOK VA {ground} control",
+            f"XDEC {bus('RA', 4)} DEC_EN {bus('GWL', ROWS)} VA {ground} row_decoder",
+            f"XVAD VA VMAX VAOK {ground} va_detect"]
+
+
 def sram256():
     ports = f"CLK CEN WEN {bus('A', 5)} {bus('D', 8)} {bus('Q', 8)} ASSIST_OFF VA VMAX VSS"
-    sense = " ".join(f"S{block}_{bit}" for block in range(BLOCKS) for bit in range(COLUMNS))
     lines = [HEADER, f".subckt sram256 {ports}"]
     lines.append("* CONTROL AND DECODE")
-    lines.append(f"XCTL CLK CEN WEN {bus('A', 5)} {bus('D', 8)} ASSIST_OFF")
-    lines.append(f"+ {sense} {bus('Q', 8)} {bus('RA', 4)} DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1")
-    lines.append(f"+ WE0 WE1 SAE0 SAE1 {bus('DR', 8)} VAOK VA VSS control")
-    lines.append(f"XDEC {bus('RA', 4)} DEC_EN {bus('GWL', ROWS)} VA VSS row_decoder")
-    lines.append("XVAD VA VMAX VAOK VSS va_detect")
+    lines += control_and_decode("VSS")
     for row in range(ROWS):
         lines.append(f"CGWL{row} GWL{row} VSS {femto(GLOBAL_WORDLINE_UM)}")
     for block in range(BLOCKS):
