@@ -71,7 +71,9 @@ def write_margin(bitline, q, qb):
 
     The arrays follow the sweep order, from the wordline level down. The cell
     starts with Q high and has flipped once v(Q) falls below v(QB). The flip
-    point is interpolated between the last two sweep points.
+    point is interpolated between the last two sweep points. A draw that has
+    already flipped at the top of the sweep writes with no bitline swing at
+    all, so it takes the top as its figure, a lower bound of its margin.
     """
     bitline, q, qb = (np.asarray(a, dtype=float) for a in (bitline, q, qb))
     if not (bitline.ndim == q.ndim == qb.ndim == 1) or not (len(bitline) == len(q) == len(qb)):
@@ -84,8 +86,7 @@ def write_margin(bitline, q, qb):
         raise MarginError("write sweep: the bitline must fall monotonically")
     split = q - qb
     if split[0] <= 0:
-        raise MarginError(f"write sweep: the cell is already flipped at the start (BL = {bitline[0]:.3f} V), "
-                          "so the margin is not resolved; start the sweep higher")
+        return float(bitline[0])
     flipped = np.flatnonzero(split <= 0)
     if flipped.size == 0:
         raise MarginError(f"write sweep: the cell never flips down to BL = {bitline[-1]:.3f} V; "

@@ -98,10 +98,9 @@ def test_never_flips_fails():
         margins.write_margin(bitline, q, qb)
 
 
-def test_flipped_at_start_fails():
-    bitline, q, qb = write_sweep(2.0)
-    with pytest.raises(margins.MarginError, match="already flipped"):
-        margins.write_margin(bitline, q, qb)
+def test_flipped_at_top_takes_the_top():
+    assert margins.write_margin(*write_sweep(2.0)) == pytest.approx(1.08, abs=1e-9)
+    assert margins.write_margin(*write_sweep(2.0, top=1.32)) == pytest.approx(1.32, abs=1e-9)
 
 
 def test_rising_sweep_fails():
