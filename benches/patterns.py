@@ -5,6 +5,7 @@ CLOCK_RISE_NS = 50.0     # within each period
 INPUT_CHANGE_NS = 5.0    # inputs move well away from both clock edges
 START_NS = 100.0         # supplies ramp inside the first period
 SAMPLE_NS = 95.0         # Q is read just before the next clock edge
+HOLD_NS = 1.0            # input hold time; the access bench raises CEN exactly this long after one edge
 
 # A word is (block, row). Its address is block * 16 + row.
 FIRST_ROW, LAST_ROW = 0, 15
@@ -28,7 +29,8 @@ def checkerboard(row, inverse=False):
 def pattern_operations():
     """Checkerboard in block 0 and its inverse in block 1, read back, then the two swapped.
 
-    Writing different data to the two blocks makes a lost block select show up as wrong bits.
+    Writing different data to the two blocks makes a lost block select show up as wrong bits. A standby
+    cycle (CEN high) comes before the first read of each block, so that every read phase starts with a wake.
     """
     operations = [("idle",)]
     for swap in (False, True):
@@ -37,7 +39,10 @@ def pattern_operations():
             for row in (FIRST_ROW, LAST_ROW):
                 words.append((address(block, row), checkerboard(row, inverse=(block == 1) != swap)))
         operations += [("write", where, data) for where, data in words]
-        operations += [("read", where, data) for where, data in words]
+        for index, (where, data) in enumerate(words):
+            if index % 2 == 0:
+                operations.append(("idle",))
+            operations.append(("read", where, data))
     return operations
 
 
@@ -45,10 +50,13 @@ FAR_WRITE_INDEX = 2     # the write to the far word in access_operations, whose 
 
 
 def access_operations():
-    """Reads that turn every Q bit over, from the farthest row of each block."""
+    """Reads that turn every Q bit over, from the farthest row of each block.
+
+    The last read raises CEN at its hold time, which must not cut the access short.
+    """
     near, far = address(0, FIRST_ROW), address(1, LAST_ROW)
     return [("idle",), ("write", near, 0xAA), ("write", far, 0x55),
-            ("read", near, 0xAA), ("read", far, 0x55), ("read", near, 0xAA)]
+            ("read", near, 0xAA), ("read", far, 0x55), ("read", near, 0xAA, "cen_hold")]
 
 
 def activity_operations():
@@ -69,8 +77,33 @@ def addressing_operations():
     return operations
 
 
+STANDBY_CYCLES = 20     # clock stopped in standby until every bitline has settled
+
+
 def retention_operations():
-    return [("idle",), ("write", address(0, FIRST_ROW), 0x55), ("write", address(1, LAST_ROW), 0xAA)]
+    """Two writes, an edge that captures CEN high, the clock stopped in standby, then a wake and both words read.
+
+    A "stop" cycle holds CEN high and has no clock edge.
+    """
+    near, far = address(0, FIRST_ROW), address(1, LAST_ROW)
+    return ([("idle",), ("write", near, 0x55), ("write", far, 0xAA), ("idle",)] + [("stop",)] * STANDBY_CYCLES
+            + [("read", near, 0x55), ("read", far, 0xAA)])
+
+
+def standby_end_ns(operations):
+    """End of the last stop cycle, where the retention figures are averaged."""
+    last = max(index for index, operation in enumerate(operations) if operation[0] == "stop")
+    return START_NS + (last + 1) * PERIOD_NS
+
+
+POWERUP_IDLE_CYCLES = 7  # Vmax, then Va, ramp and settle inside these standby cycles
+
+
+def powerup_operations():
+    """Standby cycles while the rails come up, then one write and one read of each block."""
+    near, far = address(0, FIRST_ROW), address(1, LAST_ROW)
+    return [("idle",)] * POWERUP_IDLE_CYCLES + [("write", near, 0x5A), ("write", far, 0xA5),
+                                                 ("read", near, 0x5A), ("read", far, 0xA5)]
 
 
 def clock_edges(operations):
@@ -82,3 +115,8 @@ def reads(operations):
     """(clock edge in ns, expected word) of every read."""
     return [(edge, operation[2]) for edge, operation in zip(clock_edges(operations), operations)
             if operation[0] == "read"]
+
+
+def cen_hold_edges(operations):
+    """Clock edges after which CEN rises at its hold time."""
+    return [edge for edge, operation in zip(clock_edges(operations), operations) if "cen_hold" in operation[3:]]

@@ -12,8 +12,12 @@ HIGH_SHARE = 0.8     # a one reads above 80% of Va
 LOW_SHARE = 0.2      # a zero reads below 20% of Va
 COLUMNS = ["time", "v(clk)", "v(va)"] + [f"v(q{bit})" for bit in range(8)]
 WORDLINE_COLUMNS = ["time", "v(clk)", "v(va)"] + [f"v(lwl{index})" for index in range(32)]
-RELEASE_COLUMNS = ["time", "v(va)", "v(xdut.b1_lwl15)", "v(xdut.pchb1)", "v(xdut.we1)"]
+RELEASE_COLUMNS = ["time", "v(va)", "v(xdut.b1_lwl15)", "v(xdut.pchb1)", "v(xdut.we1)", "v(xdut.b1_bl1)",
+                   "v(xdut.b1_vwl)"]
 RAIL_COLUMNS = ["time", "v(va)", "v(xdut.b0_vmc)", "v(xdut.b1_vmc)", "v(xdut.b0_vwl)", "v(xdut.b1_vwl)"]
+BITLINE_COLUMNS = ["time", "v(va)"] + [f"v(b{block}_{side}{column})" for block in range(2) for side in ("bl", "blb")
+                                        for column in range(8)]
+DRIFT_WINDOW_NS = 200.0  # the window over which the retention figures are averaged
 RELEASE_LEVEL_V = 0.1    # the local wordline must be below this before the bitlines are let go
 
 
@@ -153,6 +157,37 @@ def write_release_ns(waves, edge_ns):
     return (min(precharge, write_off) - fallen) * 1e9
 
 
+def write_lead_ns(waves, edge_ns):
+    """Time from the driven bitline falling below 0.1 V to the local wordline passing half of VWL.
+
+    Taken on the write whose clock rises at edge_ns, whose data drives BL1 low. Negative means the wordline
+    rose over a word whose bitlines were both still high.
+    """
+    time = waves["time"]
+    start = edge_ns * 1e-9
+    driven = first_crossing_s(time, waves["v(xdut.b1_bl1)"], RELEASE_LEVEL_V, start, rising=False)
+    risen = first_crossing_s(time, waves["v(xdut.b1_lwl15)"], 0.5 * waves["v(xdut.b1_vwl)"], start, rising=True)
+    if driven is None:
+        raise ReadoutError(f"the bitline was never driven low after {edge_ns:g} ns")
+    if risen is None:
+        raise ReadoutError(f"the local wordline never rose after {edge_ns:g} ns")
+    return (risen - driven) * 1e9
+
+
+def bitline_drift_mv(waves, stop_ns):
+    """Largest change of any bitline over the window that ends at stop_ns, in mV.
+
+    The retention figures are averaged over that window, so a bitline still moving there would make them a
+    transient rather than the standby current.
+    """
+    stop = stop_ns * 1e-9
+    start = stop - DRIFT_WINDOW_NS * 1e-9
+    names = [name for name in waves if name not in ("time", "v(va)")]
+    if not names:
+        raise ReadoutError("no bitline in the table")
+    return max(abs(level_at(waves, name, stop) - level_at(waves, name, start)) for name in names) * 1e3
+
+
 def rail_rise_mv(waves):
     """Highest excursion of any VMC or VWL above Va over the whole run."""
     supply = waves["v(va)"]
@@ -186,8 +221,9 @@ def wrong_wordlines(waves, operations):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("pattern", "assist_off", "access", "addressing"):
-        print("usage: python3 -m benches.readout pattern|assist_off|access|addressing", file=sys.stderr)
+    modes = ("pattern", "assist_off", "access", "addressing", "powerup_sequence", "retention")
+    if len(argv) != 2 or argv[1] not in modes:
+        print(f"usage: python3 -m benches.readout {'|'.join(modes)}", file=sys.stderr)
         return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -197,15 +233,27 @@ def main(argv):
             if argv[1] == "assist_off":
                 rails = load(folder / "rails.txt", RAIL_COLUMNS)
                 print(f"rail_rise_mv = {rail_rise_mv(rails):.2f}")
+        elif argv[1] == "retention":
+            operations = patterns.retention_operations()
+            waves = load(folder / "retention.txt")
+            print(f"bit_errors = {bit_errors(waves, patterns.reads(operations))}")
+            bitlines = load(folder / "bitlines.txt", BITLINE_COLUMNS)
+            print(f"bitline_drift_mv = {bitline_drift_mv(bitlines, patterns.standby_end_ns(operations)):.3f}")
+        elif argv[1] == "powerup_sequence":
+            waves = load(folder / "powerup.txt")
+            print(f"bit_errors = {bit_errors(waves, patterns.reads(patterns.powerup_operations()))}")
         elif argv[1] == "addressing":
             waves = load(folder / "addressing.txt", WORDLINE_COLUMNS)
             print(f"wrong_wordlines = {wrong_wordlines(waves, patterns.addressing_operations())}")
         else:
             waves = load(folder / "access.txt")
-            print(f"access_ns = {access_ns(waves, patterns.reads(patterns.access_operations())):.4f}")
+            reads = patterns.reads(patterns.access_operations())
+            print(f"bit_errors = {bit_errors(waves, reads)}")
+            print(f"access_ns = {access_ns(waves, reads):.4f}")
             release = load(folder / "release.txt", RELEASE_COLUMNS)
             edge = patterns.clock_edges(patterns.access_operations())[patterns.FAR_WRITE_INDEX]
             print(f"write_release_ns = {write_release_ns(release, edge):.4f}")
+            print(f"write_lead_ns = {write_lead_ns(release, edge):.4f}")
     except ReadoutError as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1

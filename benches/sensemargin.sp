@@ -31,13 +31,18 @@ XB_D4 D4 S_LOW VA_TB 0 sg13g2_buf_2
 XB_D5 D5 S_LOW VA_TB 0 sg13g2_buf_2
 XB_D6 D6 S_LOW VA_TB 0 sg13g2_buf_2
 XB_D7 D7 S_LOW VA_TB 0 sg13g2_buf_2
-XB_ASSIST_OFF ASSIST_OFF S_LOW VA_TB 0 sg13g2_buf_2
 
 * CONTROL AND DECODE
-XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 ASSIST_OFF
+* The gated rail is joined to VA and AWAKE held high, because the bench reads one word of a macro that is
+* already awake. The assist-off register's output is held low.
+XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 AOR
 + OUT S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1
-+ WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VAOK VA 0 control
++ M0 M1 M2 M3 M4 M5 M6 M7 LAT RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHC0 PCHC1 RD0 RD1 WR0 WR1
++ WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 BUSY AWAKE VA 0 control
+XPG0 PCHC0 0 PCHB0 VA 0 precharge_gate
+XPG1 PCHC1 0 PCHB1 VA 0 precharge_gate
+RAWAKE VA AWAKE 1k
+RAOR AOR 0 1k
 XDEC RA0 RA1 RA2 RA3 DEC_EN GWL0 GWL1 GWL2 GWL3 GWL4 GWL5 GWL6 GWL7 GWL8 GWL9 GWL10 GWL11 GWL12 GWL13
 + GWL14 GWL15 VA 0 row_decoder
 RS0_1 S0_1 0 1k
@@ -93,7 +98,7 @@ CVMC VMC 0 101f $ mesh wire 45.12 fF and the supply junctions of the seven other
 CVWL VWL 0 37f $ wire 7.12 fF and 15 other wordline-driver supplies
 
 * ROW 15 WORDLINE
-XWL GWL15 WLEN0 LWL VA VWL 0 wl_driver
+XWL GWL15 WLEN0 LWL VA VWL VMAX 0 wl_driver
 CLWL LWL 0 8.66f $ wire 5.16 fF and the access gates of seven other cells
 
 * COLUMN 0
@@ -119,7 +124,7 @@ RLWL_OFF LWL_OFF 0 1k $ local wordlines of the other rows, held low by their dri
 CBL BL 0 7.12f
 CBLB BLB 0 7.12f
 XPC BL BLB PCHB0 VA 0 precharge
-XWD DR0 WE0 BL BLB VA 0 write_driver
+XWD DR0 WE0 BL BLB VA VA 0 write_driver
 XSA BL BLB SAE0 OUT VA 0 sense_amp
 
 * OTHER SENSE AMPLIFIERS OF THE BLOCK

@@ -18,7 +18,7 @@ Cwe we 0 80f $ seven other write drivers of the block and the wire
 
 * COLUMN
 Xpch bl blb pchb va 0 precharge
-Xdut d we bl blb va 0 write_driver
+Xdut d we bl blb va va 0 write_driver
 Cbl bl 0 25f
 Cblb blb 0 25f
 

@@ -20,15 +20,16 @@ xbo WLEN_OFF 0 VA_TB 0 sg13g2_buf_2
 
 * DRIVERS
 * x1 is selected. x2 shares WLEN on an idle row, x3 shares GWL in the other block.
-x1 GWL WLEN LWL VA VWL 0 wl_driver
-x2 0 WLEN LWL_ROW VA VWL 0 wl_driver
-x3 GWL WLEN_OFF LWL_BLOCK VA VWL 0 wl_driver
+x1 GWL WLEN LWL VA VWL VMAX 0 wl_driver
+x2 0 WLEN LWL_ROW VA VWL VMAX 0 wl_driver
+x3 GWL WLEN_OFF LWL_BLOCK VA VWL VMAX 0 wl_driver
 
 * IDLE DRIVER
-* Both supply pins of x4 sit at Va through their own meters, as in retention.
-x4 WLEN_OFF WLEN_OFF LWL_IDLE VA_X4 VWL_X4 0 wl_driver
+* x4 is held as in standby, VWL at Va and both inputs low, each supply pin through its own meter.
+x4 WLEN_OFF WLEN_OFF LWL_IDLE VA_X4 VWL_X4 VMAX_X4 0 wl_driver
 vmeas_va VA VA_X4 0
 vmeas_vwl VA VWL_X4 0
+vmeas_vmax VMAX VMAX_X4 0
 
 * WORDLINE LOADS
 * Eight access gates of 0.30/0.15 um at about 0.8 fF each and 10 fF of wire.
@@ -71,9 +72,11 @@ let high_err_mv = max(abs(vwl_read - lwl_read), abs(vwl_write - lwl_write)) * 1e
 * idle current of x4
 meas tran i_idle_va avg i(vmeas_va) from=30n to=35n
 meas tran i_idle_vwl avg i(vmeas_vwl) from=30n to=35n
+meas tran i_idle_vmax avg i(vmeas_vmax) from=30n to=35n
 let idle_va_na = abs(i_idle_va) * 1e9
 let idle_vwl_na = abs(i_idle_vwl) * 1e9
-let idle_na = idle_va_na + idle_vwl_na
+let idle_vmax_na = abs(i_idle_vmax) * 1e9
+let idle_na = idle_va_na + idle_vwl_na + idle_vmax_na
 
 echo "rise_read_ns = $&rise_read_ns"
 echo "rise_write_ns = $&rise_write_ns"
@@ -83,6 +86,7 @@ echo "unselected_mv = $&unselected_mv"
 echo "high_err_mv = $&high_err_mv"
 echo "idle_va_na = $&idle_va_na"
 echo "idle_vwl_na = $&idle_vwl_na"
+echo "idle_vmax_na = $&idle_vmax_na"
 echo "idle_na = $&idle_na"
 .endc
 .end

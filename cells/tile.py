@@ -53,42 +53,84 @@ def sense_outputs():
     return " ".join(f"S{block}_{bit}" for block in range(BLOCKS) for bit in range(COLUMNS))
 
 
-def control_and_decode(ground):
-    """The control, row decoder and Va detector instances, shared with the testbenches that leave the array out."""
-    return [f"XCTL CLK CEN WEN {bus('A', 5)} {bus('D', 8)} ASSIST_OFF",
-            f"+ {sense_outputs()} {bus('Q', 8)} {bus('RA', 4)} DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1",
-            f"+ WE0 WE1 SAE0 SAE1 {bus('DR', 8)} VAOK VA {ground} control",
-            f"XDEC {bus('RA', 4)} DEC_EN {bus('GWL', ROWS)} VA {ground} row_decoder",
-            f"XVAD VA VMAX VAOK {ground} va_detect"]
+# SUPPLY FEEDS
+# Every group of blocks takes its supply from a named feed. The macro ties each feed to its pin, and the
+# retention testbench puts a 0 V meter in each one to split the standby current by group.
+FEEDS = {
+    "blocks_va": "VA",          # Va headers of both selectors, so the cells through VMC and the wordline supply
+    "blocks_vmax": "VMAX",      # Vmax headers, selector shifters and the load n-wells
+    "wordline_va": "VA",
+    "wordline_vmax": "VMAX",
+    "precharge": "VA",          # the bitlines' standby feed
+    "write_va": "VA",
+    "switch_va": "VA",          # the VAP header and the standby switch's own logic
+    "switch_vmax": "VMAX",
+    "switch_vap": "VAP",        # the header's output, joined to the gated rail
+    "always_on": "VA",          # output latch and assist-off register
+    "detector_va": "VA",
+    "detector_vmax": "VMAX",
+}
+GATED = ["RA0", "RA1", "RA2", "RA3", "DEC_EN"]
+CLAMPED = [f"GWL{row}" for row in range(ROWS)] + ["WLEN0", "WLEN1", "RD0", "RD1", "WR0", "WR1", "WE0", "WE1", "LAT"]
 
 
-def sram256():
-    ports = f"CLK CEN WEN {bus('A', 5)} {bus('D', 8)} {bus('Q', 8)} ASSIST_OFF VA VMAX VSS"
-    lines = [HEADER, f".subckt sram256 {ports}"]
-    lines.append("* CONTROL AND DECODE")
-    lines += control_and_decode("VSS")
+def control_and_decode(ground, feeds=FEEDS):
+    """The gated periphery, its standby switch and clamps, and the always-on logic, shared with the testbenches
+    that leave the array out."""
+    lines = [f"XCTL CLK CEN WEN {bus('A', 5)} {bus('D', 8)} AOR",
+             f"+ {sense_outputs()} {bus('M', 8)} LAT {bus('RA', 4)} DEC_EN WLEN0 WLEN1 PCHC0 PCHC1 RD0 RD1 WR0 WR1",
+             f"+ WE0 WE1 SAE0 SAE1 {bus('DR', 8)} BUSY AWAKE VAP {ground} control",
+             f"XDEC {bus('RA', 4)} DEC_EN {bus('GWL', ROWS)} VAP {ground} row_decoder",
+             f"XVAD {feeds['detector_va']} {feeds['detector_vmax']} VAOK {ground} va_detect",
+             "",
+             "* STANDBY",
+             f"XSTB CEN BUSY VAOK {feeds['switch_va']} {feeds['switch_vmax']} {feeds['switch_vap']} SLEEP AWAKE {ground}"
+             " standby_switch",
+             f"XAOR CLK CEN ASSIST_OFF AOR {feeds['always_on']} {ground} assist_off_register",
+             f"XOUT {bus('M', 8)} LAT {bus('Q', 8)} {feeds['always_on']} {ground} output_latch"]
+    for block in range(BLOCKS):
+        lines.append(f"XPG{block} PCHC{block} SLEEP PCHB{block} {feeds['always_on']} {ground} precharge_gate")
+    for node in CLAMPED:
+        lines.append(f"XK_{node} {node} SLEEP {ground} sleep_clamp")
+    return lines
+
+
+def macro_body(ground="VSS", feeds=FEEDS, wordline_supply="{prefix}VWL"):
+    """Instances and wire loads of the macro. wordline_supply names the drivers' VWL net, which the retention
+    testbench separates from the selector's output to meter it."""
+    lines = ["* CONTROL AND DECODE"] + control_and_decode(ground, feeds)
     for row in range(ROWS):
-        lines.append(f"CGWL{row} GWL{row} VSS {femto(GLOBAL_WORDLINE_UM)}")
+        lines.append(f"CGWL{row} GWL{row} {ground} {femto(GLOBAL_WORDLINE_UM)}")
     for block in range(BLOCKS):
         prefix = f"B{block}_"
+        driver_supply = wordline_supply.format(prefix=prefix)
         lines.append("")
         lines.append(f"* BLOCK {block}")
         lines.append(
             f"XB{block} {bus(prefix + 'BL', COLUMNS)} {bus(prefix + 'BLB', COLUMNS)} {bus(prefix + 'LWL', ROWS)}"
-            f" RD{block} WR{block} VAOK VA VMAX {prefix}VWL {prefix}VMC VSS cell_block")
-        lines.append(f"C{prefix}VMC {prefix}VMC VSS {femto(VMC_MESH_UM)}")
-        lines.append(f"C{prefix}VWL {prefix}VWL VSS {femto(VWL_UM)}")
+            f" RD{block} WR{block} VAOK {feeds['blocks_va']} {feeds['blocks_vmax']} {prefix}VWL {prefix}VMC {ground}"
+            " cell_block")
+        lines.append(f"C{prefix}VMC {prefix}VMC {ground} {femto(VMC_MESH_UM)}")
+        lines.append(f"C{prefix}VWL {prefix}VWL {ground} {femto(VWL_UM)}")
         for row in range(ROWS):
-            lines.append(f"XW{block}_{row} GWL{row} WLEN{block} {prefix}LWL{row} VA {prefix}VWL VSS wl_driver")
-            lines.append(f"C{prefix}LWL{row} {prefix}LWL{row} VSS {femto(LOCAL_WORDLINE_UM)}")
+            lines.append(f"XW{block}_{row} GWL{row} WLEN{block} {prefix}LWL{row} {feeds['wordline_va']} "
+                         f"{driver_supply} {feeds['wordline_vmax']} {ground} wl_driver")
+            lines.append(f"C{prefix}LWL{row} {prefix}LWL{row} {ground} {femto(LOCAL_WORDLINE_UM)}")
         for column in range(COLUMNS):
             bitline, complement = f"{prefix}BL{column}", f"{prefix}BLB{column}"
-            lines.append(f"XP{block}_{column} {bitline} {complement} PCHB{block} VA VSS precharge")
-            lines.append(f"XD{block}_{column} DR{column} WE{block} {bitline} {complement} VA VSS write_driver")
-            lines.append(f"XS{block}_{column} {bitline} {complement} SAE{block} S{block}_{column} VA VSS sense_amp")
-            lines.append(f"C{bitline} {bitline} VSS {femto(BITLINE_UM)}")
-            lines.append(f"C{complement} {complement} VSS {femto(BITLINE_UM)}")
-    lines.append(".ends")
+            lines.append(f"XP{block}_{column} {bitline} {complement} PCHB{block} {feeds['precharge']} {ground} precharge")
+            lines.append(f"XD{block}_{column} DR{column} WE{block} {bitline} {complement} {feeds['write_va']} VAP "
+                         f"{ground} write_driver")
+            lines.append(f"XS{block}_{column} {bitline} {complement} SAE{block} S{block}_{column} VAP {ground} "
+                         "sense_amp")
+            lines.append(f"C{bitline} {bitline} {ground} {femto(BITLINE_UM)}")
+            lines.append(f"C{complement} {complement} {ground} {femto(BITLINE_UM)}")
+    return lines
+
+
+def sram256():
+    ports = f"CLK CEN WEN {bus('A', 5)} {bus('D', 8)} {bus('Q', 8)} ASSIST_OFF VA VMAX VSS"
+    lines = [HEADER, f".subckt sram256 {ports}"] + macro_body() + [".ends"]
     return "\n".join(lines) + "\n"
 
 

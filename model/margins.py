@@ -69,7 +69,7 @@ def butterfly_margin(forced_q, forced_qb, points=2001):
 def write_margin(bitline, q, qb):
     """Highest bitline voltage in volts at which the cell flips.
 
-    The arrays follow the sweep order, from the wordline level down. The cell
+    The arrays follow the sweep order, from the precharge level down. The cell
     starts with Q high and has flipped once v(Q) falls below v(QB). The flip
     point is interpolated between the last two sweep points. A draw that has
     already flipped at the top of the sweep writes with no bitline swing at

@@ -180,6 +180,39 @@ def test_write_release_fails_without_wordline():
         readout.write_release_ns(waves, 350.0)
 
 
+def lead_waves(bitline_low_ns, wordline_rise_ns, edge_ns=350.0, supply=1.32):
+    """A write at edge_ns: BL1 ramps from Va to 0 over 1 ns ending at bitline_low_ns, the wordline ramps to
+    VWL over 1 ns starting at wordline_rise_ns."""
+    time = numpy.arange(0.0, (edge_ns + 40.0) * 1e-9, 0.01e-9)
+    since = lambda ns: (time - (edge_ns + ns) * 1e-9) / 1e-9
+    bitline = VA * numpy.clip(-since(bitline_low_ns), 0.0, 1.0)
+    wordline = supply * numpy.clip(since(wordline_rise_ns), 0.0, 1.0)
+    waves = release_waves(20.0, 25.0, 25.0, edge_ns)
+    waves.update({"time": time, "v(va)": numpy.full_like(time, VA), "v(xdut.b1_bl1)": bitline,
+                  "v(xdut.b1_lwl15)": wordline, "v(xdut.b1_vwl)": numpy.full_like(time, supply)})
+    return waves
+
+
+def test_write_lead_known():
+    # BL1 passes 0.1 V at 2 - 0.1/0.7 ns. The wordline passes half of its 1.32 V VWL at 4.5 ns, and half of Va
+    # at 4.27 ns, which the tolerance tells apart.
+    lead = readout.write_lead_ns(lead_waves(2.0, 4.0), 350.0)
+    assert lead == pytest.approx(4.5 - (2.0 - 0.1 / VA), abs=0.02)
+
+
+def test_write_lead_negative_when_wordline_first():
+    lead = readout.write_lead_ns(lead_waves(6.0, 3.0), 350.0)
+    assert lead == pytest.approx(3.5 - (6.0 - 0.1 / VA), abs=0.02)
+    assert lead < 0
+
+
+def test_write_lead_fails_without_driven_bitline():
+    waves = lead_waves(2.0, 4.0)
+    waves["v(xdut.b1_bl1)"][:] = VA
+    with pytest.raises(readout.ReadoutError, match="never driven"):
+        readout.write_lead_ns(waves, 350.0)
+
+
 def test_rail_rise_picks_worst_rail_in_either_order():
     time = numpy.linspace(0.0, 100e-9, 101)
     base = {"time": time, "v(va)": numpy.full_like(time, VA)}
@@ -193,3 +226,40 @@ def test_rail_rise_picks_worst_rail_in_either_order():
     assert readout.rail_rise_mv(first) == pytest.approx(40.0, abs=0.01)
     assert readout.rail_rise_mv(second) == pytest.approx(40.0, abs=0.01)
     assert readout.rail_rise_mv(base) == pytest.approx(0.0, abs=0.01)
+
+
+def drift_waves(slopes_mv_per_ns):
+    """Bitlines falling linearly from Va at the given rates, the rest flat."""
+    time = numpy.linspace(0.0, 3000e-9, 3001)
+    table = {"time": time, "v(va)": numpy.full_like(time, VA)}
+    for index, name in enumerate(readout.BITLINE_COLUMNS[2:]):
+        slope = slopes_mv_per_ns[index] if index < len(slopes_mv_per_ns) else 0.0
+        table[name] = VA - slope * 1e-3 * time * 1e9
+    return table
+
+
+def test_bitline_drift_known():
+    waves = drift_waves([0.05])
+    assert readout.bitline_drift_mv(waves, 2500.0) == pytest.approx(10.0, abs=0.01)
+
+
+def test_bitline_drift_picks_fastest_bitline_in_either_order():
+    assert readout.bitline_drift_mv(drift_waves([0.01, 0.04]), 2500.0) == pytest.approx(8.0, abs=0.01)
+    assert readout.bitline_drift_mv(drift_waves([0.04, 0.01]), 2500.0) == pytest.approx(8.0, abs=0.01)
+
+
+def test_bitline_drift_rising_counts():
+    assert readout.bitline_drift_mv(drift_waves([-0.02]), 2500.0) == pytest.approx(4.0, abs=0.01)
+
+
+def test_bitline_drift_fails_past_the_run():
+    with pytest.raises(readout.ReadoutError, match="outside"):
+        readout.bitline_drift_mv(drift_waves([0.01]), 3500.0)
+
+
+def test_retention_sequence_reads_both_written_words():
+    operations = patterns.retention_operations()
+    writes = {operation[1]: operation[2] for operation in operations if operation[0] == "write"}
+    reads = [operation for operation in operations if operation[0] == "read"]
+    assert len(reads) == 2 and all(writes[where] == data for _, where, data in reads)
+    assert patterns.standby_end_ns(operations) == patterns.START_NS + 24 * patterns.PERIOD_NS

@@ -1,0 +1,89 @@
+.subckt standby_switch CEN BUSY VAOK VA VMAX VAP SLEEP AWAKE VSS
+* BUSY CLAMP
+* BUSY floats with VAP off, so it is held low while SLEEP is high.
+XNCB BUSY SLEEP VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ only sinks the leakage of the VAP driver
+
+* SLEEP REQUEST
+XPBI BUSYB BUSY VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ n-well on Vmax, off a tenth as much
+XNBI BUSYB BUSY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ off in standby, kept narrow
+XPRC REQB CEN VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ starts the wake edge
+XPRB REQB BUSYB VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as XPRC
+XNRC REQB CEN RSTK VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sleep edge is not timed
+XNRB RSTK BUSYB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNRC
+
+* SLEEP DELAY
+* The long pMOS charges a MIM plate slowly and the nMOS empties it at once, so only the sleep edge is delayed.
+XPDL DELAY REQB VA VA sg13_lv_pmos w=0.15u l=1.50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sets the delay, at least 5 ns at ff 70 C
+XNDL DELAY REQB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ empties the plate within a nanosecond at ss
+XCDL DELAY VSS cap_cmim w=4u l=4u $ about 24 fF
+XPDT TIMEB DELAY VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off in standby
+XNDT TIMEB DELAY VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ balances XPDT
+
+* SLEEP
+* CEN low clears SLEEP at once without waiting for the plate, and VAOK low forces it high while Va comes up.
+XPCI CENB CEN VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ wake path
+XNCI CENB CEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ wake path, off in standby
+XPSO SLEEPN VAOK VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ VAOK override
+XPSC SLEEPN CENB SKP VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sleep edge, series pair
+XPSA SKP TIMEB VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sleep edge, series pair
+XNSO SLEEPN VAOK SKN VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ wake edge
+XNSC SKN CENB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ wake edge from CEN
+XNSA SKN TIMEB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds SLEEP low until the delay ends
+XPSB SLEEPB SLEEPN VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ wake edge
+XNSB SLEEPB SLEEPN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off while awake
+XPSS SLEEP SLEEPB VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sleep edge into the clamps
+XNSS SLEEP SLEEPB VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ releases about 40 fF of clamp gates within a nanosecond at ss
+
+* HEADER GATE
+XLS SLEEP VA VMAX HOFF HON VSS level_shifter
+XPGH HGATE HON VMAX VMAX sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ turns the header off within a few nanoseconds
+XPGV HGATE VAOK VMAX VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the header off while Va comes up
+* Two off devices in the pull-down stack keep the Vmax leakage of this wide driver low.
+XNGH1 HGATE HON NG1 VSS sg13_lv_nmos w=6.00u l=0.13u ng=1 as=2.040p ad=2.040p ps=12.68u pd=12.68u $ pulls the header gate to 0 within 3 ns at ss
+XNGH2 NG1 HON NG2 VSS sg13_lv_nmos w=6.00u l=0.13u ng=1 as=2.040p ad=2.040p ps=12.68u pd=12.68u $ stacked with XNGH1
+XNGV NG2 VAOK VSS VSS sg13_lv_nmos w=6.00u l=0.13u ng=1 as=2.040p ad=2.040p ps=12.68u pd=12.68u $ as XNGH1
+
+* HEADER
+* n-well and gate at Vmax when off, so the header sits deep in reverse bias.
+XPH VAP HGATE VA VMAX sg13_lv_pmos w=160u l=0.13u ng=16 as=27.2p ad=27.2p ps=180u pd=180u $ 1.6 pF of VAP load within 5% of Va in about 5 ns at ss 0 C
+
+* VAP DISCHARGE
+* VAP is emptied in standby. Left floating it decays over microseconds on the domain's own leakage, while the
+* header's junctions and gate overlap feed it from Vmax, so the standby current would never settle.
+XNDIS VAP SLEEP VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u $ empties 1.6 pF within about 100 ns at ss
+
+* SETTLE DETECTOR
+* XPCA mirrors XPCB with its source on VAP and three times its width, so POWER rises once VAP is within
+* about 25 mV of Va. The detector draws current only between SLEEP falling and AWAKE rising.
+XPCB GREF GREF VA VA sg13_lv_pmos w=1.00u l=0.30u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u $ reference side, small gate load so GREF settles within the wake
+XPCA POWER GREF VAP VA sg13_lv_pmos w=3.00u l=0.30u ng=1 as=1.020p ad=1.020p ps=6.68u pd=6.68u $ width ratio sets the trip point
+XNCR GREF ENABLE SINKR VSS sg13_lv_nmos w=0.30u l=1.00u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal sinks of several microamps, so GREF settles within a nanosecond
+XNFR SINKR ENABLE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum-length foot, because a 1 um channel alone leaks over 1 nA at ff 70 C
+XNCA POWER ENABLE SINKA VSS sg13_lv_nmos w=0.30u l=1.00u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XNCR
+XNFA SINKA ENABLE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XNFR
+XPCZ GREF ENABLE VA VA sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks GREF at Va, so it starts from a known level
+XNCZ POWER ENABLEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ clears POWER before each wake
+
+* DETECTOR ENABLE
+XPEA ENA SLEEP VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ series pull-up of the NOR, starts the detector early in the wake
+XPEB ENABLE AWAKE ENA VA sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as XPEA
+XNEA ENABLE SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate load
+XNEB ENABLE AWAKE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNEA
+XPEI ENABLEB ENABLE VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter
+XNEI ENABLEB ENABLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ inverter
+
+* AWAKE LATCH
+* Set by POWER while enabled, cleared by SLEEP.
+XPRA SETN POWER VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND of POWER and ENABLE
+XPRE SETN ENABLE VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same NAND
+XNRA SETN POWER SNK VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same NAND
+XNRE SNK ENABLE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same NAND
+XPQS AWAKE SETN VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the reset gate of BUSY
+XPQB AWAKE AWAKEN VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as XPQS
+XNQS AWAKE SETN QK VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds AWAKE low in standby
+XNQB QK AWAKEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNQS
+XPNS AWAKEN SLEEPB VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clears the latch
+XPNQ AWAKEN AWAKE VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XPNS
+XNNS AWAKEN SLEEPB NK VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off in standby
+XNNQ NK AWAKE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNNS
+.ends

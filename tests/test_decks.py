@@ -1,0 +1,19 @@
+from benches import make_decks, patterns
+
+
+def test_stop_cycles_have_no_clock_edge_and_hold_cen_high():
+    operations = [("idle",), ("write", 0, 0x55), ("stop",), ("stop",), ("read", 0, 0x55)]
+    steps = make_decks.levels(operations, assist_off=False)
+    edges = patterns.clock_edges(operations)
+    rises = [time for time, value in steps["CLK"] if value == 1]
+    assert rises == [edges[0], edges[1], edges[4]]
+    cen = dict(steps["CEN"])
+    start = patterns.START_NS + patterns.INPUT_CHANGE_NS
+    assert [cen[start + index * patterns.PERIOD_NS] for index in range(5)] == [1, 0, 1, 1, 0]
+
+
+def test_cen_rises_at_its_hold_time_after_the_marked_read():
+    operations = [("idle",), ("read", 3, 0xAA, "cen_hold")]
+    steps = make_decks.levels(operations, assist_off=False)
+    edge = patterns.clock_edges(operations)[1]
+    assert (edge + patterns.HOLD_NS, 1) in steps["CEN"]
