@@ -3,7 +3,9 @@ CONFIG := signoff/sram.toml
 
 .PHONY: all netlists decks check-generated test pattern signoff clean
 
-all: netlists decks
+all: netlists decks gds
+
+include layout/layout.mk
 
 netlists:
 	$(PYTHON) cells/tile.py cells
@@ -23,6 +25,7 @@ pattern: all
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/cell_block.toml
 
 clean:
 	rm -rf build spec

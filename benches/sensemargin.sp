@@ -138,7 +138,7 @@ XSA6 VA VA SAE0 OUT6 VA 0 sense_amp
 XSA7 VA VA SAE0 OUT7 VA 0 sense_amp
 
 * INITIAL STATE
-.ic v(xctl.busy)=0 v(xc15.q)=0 v(xc0.qb)=0 v(xc1.qb)=0 v(xc2.qb)=0 v(xc3.qb)=0 v(xc4.qb)=0 v(xc5.qb)=0
+.ic v(busy)=0 v(xc15.q)=0 v(xc0.qb)=0 v(xc1.qb)=0 v(xc2.qb)=0 v(xc3.qb)=0 v(xc4.qb)=0 v(xc5.qb)=0
 + v(xc6.qb)=0 v(xc7.qb)=0 v(xc8.qb)=0 v(xc9.qb)=0 v(xc10.qb)=0 v(xc11.qb)=0 v(xc12.qb)=0 v(xc13.qb)=0
 + v(xc14.qb)=0
 

@@ -34,9 +34,9 @@ c_vap_held VAP_HELD 0 1.6p $ the VAP load measured at wake by x1
 c_sleep_held SLEEP_HELD 0 40f
 
 * HEADER LEAKAGE
-* x3 has its VAP pinned at 0 V through a meter, so the header's off current is read with all of Va across it
-* and without the displacement current of a domain that is still discharging.
-x3 CEN BUSY VAOK VA VMAX VAP_PINNED SLEEP_PINNED AWAKE_PINNED 0 standby_switch
+* x3 sleeps throughout with its VAP held at 0 V through a meter, so the header's off current is read with all of Va
+* across it and without the displacement current of a domain that is still discharging.
+x3 VA_TB BUSY_HELD VAOK VA VMAX VAP_PINNED SLEEP_PINNED AWAKE_PINNED 0 standby_switch
 vmeas_header VAP_PINNED 0 0
 c_sleep_pinned SLEEP_PINNED 0 40f
 
@@ -90,7 +90,7 @@ xwd1_7 DR7 WE1 VA_TB VA_TB VA VAP 0 write_driver
 c_vap VAP 0 100f $ VAP mesh across the periphery
 
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 save v(cen) v(busy) v(va) v(vmax) v(vap) v(sleep) v(awake) v(x2.hgate) v(sleep_held) v(awake_held) i(vmeas_va) i(vmeas_vmax) i(vmeas_vap) i(vmeas_header)
 tran 0.2n 2500n
 let va_now = v(va)[0]
@@ -128,7 +128,7 @@ meas tran i_hdr avg i(vmeas_header) from=2300n to=2500n
 meas tran i_va avg i(vmeas_va) from=2300n to=2500n
 meas tran i_vmax avg i(vmeas_vmax) from=2300n to=2500n
 meas tran vap_standby avg v(vap) from=2300n to=2500n
-let header_off_na = abs(i_hdr) * 1e9
+let header_off_na = i_hdr * 1e9
 let standby_na = (abs(i_va) + abs(i_vmax)) * 1e9
 let vap_standby_mv = vap_standby * 1e3
 

@@ -16,6 +16,9 @@ XNRB RSTK BUSYB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XPDL DELAY REQB VA VA sg13_lv_pmos w=0.15u l=1.50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sets the delay, at least 5 ns at ff 70 C
 XNDL DELAY REQB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ empties the plate within a nanosecond at ss
 XCDL DELAY VSS cap_cmim w=4u l=4u $ about 24 fF
+* VAOK low holds the plate charged, so the delay has already ended when Va comes up with CEN high, and the domain
+* does not wake for one delay while Va is still below the logic's working range.
+XPDV DELAY VAOK VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate at Vmax once Va is up, so off deep
 XPDT TIMEB DELAY VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off in standby
 XNDT TIMEB DELAY VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ balances XPDT
 

@@ -18,6 +18,11 @@ GLOBAL_WORDLINE_UM = BLOCKS * (COLUMNS * CELL_X_UM + 10.0)
 VMC_MESH_UM = COLUMNS * ROWS * CELL_Y_UM + COLUMNS * CELL_X_UM
 VWL_UM = ROWS * CELL_Y_UM + 10.0
 
+# The macro simulates cell_block from its extraction, so it keeps only the wire outside the block: the bitlines'
+# run to the column periphery and the local wordlines' run from the drivers. VMC lies wholly inside the block.
+BITLINE_OUTSIDE_UM = 10.0
+LOCAL_WORDLINE_OUTSIDE_UM = 5.0
+
 # LOADS FOR PARTIAL BENCHES
 # Where a testbench leaves the array out, 8 access gates (0.30 x 0.15 um, about 0.5 fF each) and the wire
 # stand for a local wordline, and 128 cells' supply junctions (about 0.5 fF a cell) and the mesh for VMC.
@@ -110,12 +115,11 @@ def macro_body(ground="VSS", feeds=FEEDS, wordline_supply="{prefix}VWL"):
             f"XB{block} {bus(prefix + 'BL', COLUMNS)} {bus(prefix + 'BLB', COLUMNS)} {bus(prefix + 'LWL', ROWS)}"
             f" RD{block} WR{block} VAOK {feeds['blocks_va']} {feeds['blocks_vmax']} {prefix}VWL {prefix}VMC {ground}"
             " cell_block")
-        lines.append(f"C{prefix}VMC {prefix}VMC {ground} {femto(VMC_MESH_UM)}")
         lines.append(f"C{prefix}VWL {prefix}VWL {ground} {femto(VWL_UM)}")
         for row in range(ROWS):
             lines.append(f"XW{block}_{row} GWL{row} WLEN{block} {prefix}LWL{row} {feeds['wordline_va']} "
                          f"{driver_supply} {feeds['wordline_vmax']} {ground} wl_driver")
-            lines.append(f"C{prefix}LWL{row} {prefix}LWL{row} {ground} {femto(LOCAL_WORDLINE_UM)}")
+            lines.append(f"C{prefix}LWL{row} {prefix}LWL{row} {ground} {femto(LOCAL_WORDLINE_OUTSIDE_UM)}")
         for column in range(COLUMNS):
             bitline, complement = f"{prefix}BL{column}", f"{prefix}BLB{column}"
             lines.append(f"XP{block}_{column} {bitline} {complement} PCHB{block} {feeds['precharge']} {ground} precharge")
@@ -123,8 +127,8 @@ def macro_body(ground="VSS", feeds=FEEDS, wordline_supply="{prefix}VWL"):
                          f"{ground} write_driver")
             lines.append(f"XS{block}_{column} {bitline} {complement} SAE{block} S{block}_{column} VAP {ground} "
                          "sense_amp")
-            lines.append(f"C{bitline} {bitline} {ground} {femto(BITLINE_UM)}")
-            lines.append(f"C{complement} {complement} {ground} {femto(BITLINE_UM)}")
+            lines.append(f"C{bitline} {bitline} {ground} {femto(BITLINE_OUTSIDE_UM)}")
+            lines.append(f"C{complement} {complement} {ground} {femto(BITLINE_OUTSIDE_UM)}")
     return lines
 
 

@@ -110,3 +110,69 @@ Second review
      - medium
      - Bitlines are held at Va by precharge while idle, so no bitline floats
      - retention_leakage
+
+Third review
+------------
+
+The third review read the first cut's netlists and waveforms and the revised plan for standby. Its findings are
+numbered 11 to 18 in the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The 0.90 um pull-down was sized against draws that flipped with the bitline above Va under a Vmax wordline,
+       which the macro never applies, and it cost about 0.4 nA a bit of retention leakage
+     - high
+     - Pull-down 0.36 um. The write-margin sweep starts at the precharge level Va, and a draw that has already
+       flipped there takes Va as its figure, a lower bound
+     - tests/test_margins.py (a draw flipped at the top); write_margin, write_margin_conventional,
+       function_corners, retention_leakage
+   * - 12
+     - Retention 5.30 nA a bit, most of it in the control's kit cells, the sense amplifiers and the write drivers'
+       0.30 um nMOS
+     - high
+     - The periphery that acts only in an access sits on VAP, switched off in standby by standby_switch. Clamps hold
+       its outputs, output_latch and the ASSIST_OFF register stay on Va, the write-driver nMOS are at minimum
+       length, and precharge_gate lets the bitlines float in standby
+     - retention_leakage and its group rows; wake_time, sleep_delay and header_off_leakage (standby bench);
+       standby cycles before reads in the pattern; retention_reads after the longest standby
+   * - 13
+     - SAE fired with the bitline fully discharged, and the schematic access left under 1 ns for wiring
+     - high
+     - RD and WR registered on CLK and the chain timed to about 100 mV of −3 sigma split at ss, 0 C
+     - read_access; sense_split and sense_read at ss and sf, 0 and 70 C
+   * - 14
+     - The write's lead of the bitline over the local wordline was not measured
+     - medium
+     - The lead is printed by the access bench and held as a row
+     - write_lead at sf and ss, 0 C, Vmax 1.32 V
+   * - 15
+     - The corner closure skipped the crossings, the sense rows ran at 0 C only, and no whole-macro run powered Va
+       up with the array
+     - medium
+     - Crossings run once and recorded; sense rows at 70 C too; a power-up sequence bench under mismatch
+     - doc/measurements.rst (crossings); sense_split; powerup_sequence
+   * - 16
+     - The retention budget counted the cells twice, and the wordline drivers leaked about 81 nA through VWL
+     - high
+     - Wordline-driver pMOS n-wells on Vmax and a minimum-length select stack; VMC and VWL metered apart
+     - wordline_driver_idle; retention_cells_vmc and retention_wordline_drivers
+   * - 17
+     - SLEEP formed from CEN high and BUSY low pulsed at the start of an access whose CEN rose at its hold time
+     - high
+     - SLEEP rises only after CEN has been high and BUSY low for a delay longer than the slowest CLK-to-BUSY, and
+       CEN low clears it at once
+     - access_reads (a read with CEN rising at its hold time, every corner at 0 and 70 C); sleep_delay and
+       sleep_held_by_busy
+   * - 18
+     - BUSY to the local wordline took about 7 ns at ss, 0 C, through a loaded buffer and an and4 to RD
+     - medium
+     - RD and WR of each block come from their own registers on CLK
+     - read_access

@@ -35,6 +35,13 @@ Wide write-margin spread
    Even the resolved draws of the first sizing had a long upper tail (sigma up to 190 mV). The same resizing brought
    sigma to 66 mV at most.
 
+Write margin after the pull-down cut
+   With the pull-down cut to 0.36 um for leakage, the sweep still started with BL at the wordline level, above the
+   Va that the macro ever puts on a bitline. Between 1 and 7 draws in 30 flipped there and took the sweep top as
+   their figure, which widened sigma to 180 to 250 mV and put mean minus three sigma at −15.5 mV at ss, 0 C,
+   Vmax 1.08 V (five of twenty conditions missed). The sweep now starts at the precharge level Va. The same
+   condition gives 322.8 mV.
+
 Rail blocks
 -----------
 
@@ -61,6 +68,20 @@ Va detector leakage and power-up state
    Without capacitors the skewed latch powered up with VAOK high at tt and ff. MOS capacitors fixed that but drew
    15.8 nA at ff, 70 C. MIM capacitors of about 24 fF (LOW to VSS, HIGH to VMAX) keep VAOK low in all 50 power-up
    runs with a static current of 3.4 nA at ff, 70 C.
+
+Standby
+-------
+
+VAP floated in standby
+   The first standby switch left VAP floating once its header was off. At ff, 70 C VAP first rose 44 mV above Va
+   through the header's gate overlap as its gate went to Vmax, then decayed over microseconds on the domain's own
+   leakage while the header's junctions fed it from Vmax. The bench read 16 nA through the header and no settled
+   standby current. An nMOS (0.50/0.13 um) now empties VAP while SLEEP is high, and the header's off current, read
+   with VAP held at 0 V, is 1.59 nA at ff, 70 C against the 2 nA of header_off_leakage.
+
+Wake while Va comes up
+   With CEN high while Va came up, the sleep delay started with its plate empty. So SLEEP fell for one delay as soon
+   as VAOK rose, and the VAP domain powered up near Va 0.5 V. A pMOS now holds the plate charged while VAOK is low.
 
 Column
 ------

@@ -302,3 +302,51 @@ Power-up
 With Va held at 0 V and Vmax ramped over 2 us, the current from VMAX after the
 ramp was 0.003 to 0.033 uA over the 50 runs (10 mismatch samples at each
 corner, limit 1 uA), the highest at ff.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow
+(0 to 70 C, Vmax 1.08 to 1.32 V, Va 0.7 V): ss at 0 C and 1.08 V, ff at 70 C and 1.32 V, and sf and fs at both
+temperatures and both ends of Vmax. The cells were those of commit 203a1ff, and none of these blocks has changed
+since. Each run was
+
+``signoff sim signoff/sram.toml BENCH --corner CORNER --at temp=T --at vmax=V -j 1``
+
+with ``--samples 30`` for iread and ``--samples 10`` for vadet (the rows' own counts). The pch and sa decks do not
+use Vmax, so they ran at the six corner and temperature pairs without ``--at vmax``. The figure given for sampled
+benches is mean minus three sigma (iread) or the worst sample (vadet).
+
+===============  ========  ===========  ========  =========  =========  ===========  ==========
+Crossing         hold mV   iread uA     ls ns     ls nA      sel up ns  sel down ns  vadet mV
+===============  ========  ===========  ========  =========  =========  ===========  ==========
+ss 0 C 1.08 V    282.0     1.45         1.21      0.0016     2.61       2.10         0.481
+ff 70 C 1.32 V   276.5     10.3         0.498     1.98       1.58       0.917        0.032
+sf 0 C 1.08 V    306.4     2.61         0.803     0.011      2.16       1.40         0.190
+sf 0 C 1.32 V    305.2     2.65         0.810     0.014      1.69       1.35         0.049
+sf 70 C 1.08 V   297.2     3.88         0.727     0.270      2.28       1.28         crashed
+sf 70 C 1.32 V   296.1     4.00         0.684     0.287      1.81       1.19         0.045
+fs 0 C 1.08 V    251.4     6.00         0.831     0.030      2.12       1.51         0.088
+fs 0 C 1.32 V    237.1     6.21         0.765     0.036      1.64       1.44         0.031
+fs 70 C 1.08 V   248.3     7.54         0.794     0.658      2.28       1.40         0.047
+fs 70 C 1.32 V   234.1     7.85         0.698     0.750      1.79       1.32         0.025
+===============  ========  ===========  ========  =========  =========  ===========  ==========
+
+===========  ================  =============  =============
+Crossing     pch equalise ns   sa pos ns      sa neg ns
+===========  ================  =============  =============
+ss 0 C       2.13              1.20           1.28
+ff 70 C      0.600             0.504          0.520
+sf 0 C       0.956             0.765          0.826
+sf 70 C      0.800             0.705          0.756
+fs 0 C       1.47              0.755          0.785
+fs 70 C      1.19              0.694          0.713
+===========  ================  =============  =============
+
+Every block worked at every crossing. Two results are not clean:
+
+- The sense amplifier resolves in 1.20 and 1.28 ns at ss, 0 C, against the 1 ns of sense_resolve_pos and
+  sense_resolve_neg. That miss was already listed in signoff/pending, and no other crossing is slower.
+- At sf, 70 C, Vmax 1.08 V one of the ten va_detect samples (seed 6) stopped with "time step too small" on the
+  detector's LOW node at 3.61 us, as VAOK switched during the Va ramp. The other nine gave at most 0.12 mV, so the
+  crossing is not judged. This crossing is outside the rows of va_detect_powerup, which run at the five corners.

@@ -262,4 +262,4 @@ def test_retention_sequence_reads_both_written_words():
     writes = {operation[1]: operation[2] for operation in operations if operation[0] == "write"}
     reads = [operation for operation in operations if operation[0] == "read"]
     assert len(reads) == 2 and all(writes[where] == data for _, where, data in reads)
-    assert patterns.standby_end_ns(operations) == patterns.START_NS + 24 * patterns.PERIOD_NS
+    assert patterns.standby_end_ns(operations) == patterns.START_NS + (4 + patterns.STANDBY_CYCLES) * patterns.PERIOD_NS
