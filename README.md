@@ -8,14 +8,21 @@ at Va. The load n-well always sits at Vmax. An assist-off pin runs the array con
 tester can screen weak cells at stepped Va.
 
 Every circuit is hand-written SPICE in `cells/`, one block a file, with the reason for each size beside the device.
-The array is 16 rows by 16 columns in two column blocks of eight, and a word is one row of one block.
+The array is 16 rows by 16 columns in two column blocks of eight, and a word is one row of one block. The cell array
+of each block and its supply selector (cell_block) is drawn by `layout/core.py` with klayout.db, and the macro's
+benches simulate it from its extraction.
 
 ```
             CLK CEN WEN A[4:0] D[7:0] ASSIST_OFF              VA  VMAX
                  |                                              |    |
-        +--------v--------+      +-----------+        +---------v----v--+
-        | control          |----->| row_decoder|       | va_detect (VAOK) |
-        | registers, BUSY  |      | GWL[15:0]  |       +--------+---------+
+   +-------------v--------------+     +-----------+   +---------v----v--+
+   | standby_switch: VAP header |     | ASSIST_OFF |   | va_detect (VAOK) |
+   | SLEEP, AWAKE, clamps       |     | register   |   +--------+---------+
+   +-------------+--------------+     +-----+------+            |
+                 | VAP (off in standby)     | AOR               |
+        +--------v--------+      +------------+                 |
+        | control          |----->| row_decoder|                |
+        | registers, BUSY  |      | GWL[15:0]  |                |
         | delay chain, mux |      +-----+------+                |
         +--+----+------+---+            |                       |
    WLEN, RD/WR, PCHB, WE, SAE           |                       |
@@ -24,11 +31,15 @@ The array is 16 rows by 16 columns in two column blocks of eight, and a word is 
            |    |      +--------->| 16 wl_driver (GWL.WLEN -> VWL)      |
            |    |                 | cell_block: 16 x 8 bitcell          |
            |    +---------------->|   supply_selector (VMC, VWL)        |
-           |                      | 8 columns: precharge, write_driver, |
-           +--------------------->|   sense_amp                         |
+           |   precharge_gate --->| 8 columns: precharge, write_driver, |
+           +--------------------->|   sense_amp (on VAP)                |
                                   +-------------------------------------+
-                       Q[7:0] <- output mux and latch in control
+                Q[7:0] <- output_latch (on VA) <- output mux in control
 ```
+
+In standby (CEN high) the control, row decoder, sense amplifiers and the write drivers' data inverters lose their
+rail VAP, the bitlines float, and only the cells, the wordline drivers, the selectors, va_detect, the standby
+switch, the output latch and the ASSIST_OFF register draw current.
 
 ## Results
 
