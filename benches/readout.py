@@ -188,10 +188,17 @@ def bitline_drift_mv(waves, stop_ns):
     return max(abs(level_at(waves, name, stop) - level_at(waves, name, start)) for name in names) * 1e3
 
 
-def rail_rise_mv(waves):
-    """Highest excursion of any VMC or VWL above Va over the whole run."""
-    supply = waves["v(va)"]
-    worst = max(float(numpy.max(waves[name] - supply)) for name in RAIL_COLUMNS[2:])
+def rail_rise_mv(waves, start_ns=patterns.START_NS):
+    """Highest excursion of any VMC or VWL above Va from start_ns on.
+
+    The run starts with its nodes set rather than solved, and the selectors' gates take the first nanoseconds to
+    settle, so the first period is left out.
+    """
+    window = waves["time"] >= start_ns * 1e-9
+    if not numpy.any(window):
+        raise ReadoutError(f"no samples after {start_ns:g} ns")
+    supply = waves["v(va)"][window]
+    worst = max(float(numpy.max(waves[name][window] - supply)) for name in RAIL_COLUMNS[2:])
     return worst * 1e3
 
 

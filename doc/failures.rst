@@ -14,6 +14,36 @@ Wordlines never rose
    tied to the write data. The taps are now TAP1, TAP2, TAP2Q and TAP3, and the addressing bench finds no wrong
    wordline at tt.
 
+Whole-macro runs stopped by the solver
+   Once the standby switch was in, whole-macro runs stopped with "time step too small" at every corner. The
+   attempts, each on the access or retention deck:
+
+   1. 1 ns step cap with KLU: the run still stopped as SLEEP rose (tt, Vmax 1.32 V, 125.9 ns) and the retention run
+      at ff stopped at the same event. Without KLU the retention run finished.
+   2. A 1 Tohm shunt on every node: the tt run above passed the SLEEP edge.
+   3. Rails fed from the sources' own nodes instead of through 1 ohm: a power-up run that had stopped at 436 ns
+      finished.
+   4. The cells set by .nodeset instead of .ic, because the operating point with the cells held took many minutes
+      at ss: the runs now stopped a few ns in, at the bench clock buffer. A full node dump showed every cell at its
+      metastable point (Q = QB = 0.29 V), resolving all at once.
+   5. The cells, VMC, VWL and VAP set by .ic and the run started with uic, so that no operating point is solved,
+      with KLU, the shunts and the 1 ns cap: the access run at tt, 0 C, whose operating point had run for over ten
+      minutes, finished in 256 s with no bit read wrong, and the run at ss with Vmax 1.32 V, whose operating point
+      had failed, passed 670 ns of its 700 ns before it was stopped for the CI run.
+
+   6. In the CI run of commit a9f7440 the access bench finished at every corner and temperature, but the pattern
+      runs at fs and at Va 0.6 V stopped as SLEEP rose (627 and 1024 ns) and the ss run at 1504 ns, the assist-off pattern at
+      sf, Va = Vmax = 1.08 V stopped at 910 ns, both power-up sequence samples stopped at 387 and 390 ns as VAOK
+      rose, and the standby bench at ss stopped at its first time point. Those rows are not measured and stay in
+      signoff/pending. ngspice names the bench clock buffer's inner node in every whole-macro stop, but a trial
+      with the registers clocked through a buffer on VAP stopped as well, so the cause is not yet found.
+
+Supply current above its limit
+   The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut
+   gave 12.9 uA. The write drivers' pull-downs doubled to 4.0 um at minimum length, the wordline drivers' output
+   pMOS grew to 6.0 um, and the precharge gates were added, all of which switch
+   in every cycle. No attempt at a fix has been made yet, so the row stays in signoff/pending with this figure.
+
 Whole-macro power-up stalled the simulator
    A whole-macro run that ramped Vmax and then Va stopped with "time step too small" at the moment VAOK rose, near
    Va 0.52 V. At that Va the standard-cell logic is below threshold, so BUSY, RD and WR sat at mid-rail, and the

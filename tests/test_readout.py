@@ -223,9 +223,21 @@ def test_rail_rise_picks_worst_rail_in_either_order():
     first["v(xdut.b1_vwl)"] = numpy.where(time > 20e-9, VA + 0.010, VA)
     second["v(xdut.b0_vmc)"] = numpy.where(time > 50e-9, VA + 0.010, VA)
     second["v(xdut.b1_vwl)"] = numpy.where(time > 20e-9, VA + 0.040, VA)
-    assert readout.rail_rise_mv(first) == pytest.approx(40.0, abs=0.01)
-    assert readout.rail_rise_mv(second) == pytest.approx(40.0, abs=0.01)
-    assert readout.rail_rise_mv(base) == pytest.approx(0.0, abs=0.01)
+    assert readout.rail_rise_mv(first, start_ns=10.0) == pytest.approx(40.0, abs=0.01)
+    assert readout.rail_rise_mv(second, start_ns=10.0) == pytest.approx(40.0, abs=0.01)
+    assert readout.rail_rise_mv(base, start_ns=10.0) == pytest.approx(0.0, abs=0.01)
+
+
+def test_rail_rise_leaves_out_the_start():
+    time = numpy.linspace(0.0, 300e-9, 301)
+    waves = {"time": time, "v(va)": numpy.full_like(time, VA)}
+    for name in readout.RAIL_COLUMNS[2:]:
+        waves[name] = numpy.full_like(time, VA)
+    waves["v(xdut.b0_vmc)"] = numpy.where(time < 5e-9, VA + 0.5, numpy.where(time > 200e-9, VA + 0.02, VA))
+    assert readout.rail_rise_mv(waves) == pytest.approx(20.0, abs=0.01)
+    assert readout.rail_rise_mv(waves, start_ns=0.0) == pytest.approx(500.0, abs=0.01)
+    with pytest.raises(readout.ReadoutError, match="no samples"):
+        readout.rail_rise_mv(waves, start_ns=400.0)
 
 
 def drift_waves(slopes_mv_per_ns):
