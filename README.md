@@ -57,7 +57,7 @@ marked not measured or missed are in signoff/pending with their reasons.
 | read_access: clock to Q, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 15.59 ns at ss, 0 C (extracted) | met |
 | read_noise_margin: mean − 3 sigma | at least 100 mV | lowest draw 307.6 mV (fs, 70 C) | see the run's report |
 | write_margin: mean − 3 sigma, sweep from Va | at least 100 mV | lowest draw 195.5 mV (sf, Va = Vmax = 1.08 V) | see the run's report |
-| retention_leakage: ff, 70 C, Vmax 1.32 V | at most 1 nA a bit | 0.607 nA a bit in a development run; the CI run is in the report | see below |
+| retention_leakage: ff, 70 C, Vmax 1.32 V | at most 1 nA a bit | the CI run passed its 60-minute limit; 0.607 nA a bit in a development run with a shorter standby | not measured, pending |
 | supply_current: 10 MHz reads and writes, tt | at most 15 uA | 15.76 uA | **missed**, pending |
 | startup_vmax_current: Va at 0 V, 10 samples a corner | at most 1 uA | 0.061 uA at tt | met |
 
