@@ -138,8 +138,8 @@ Sense amplifier offset at ff
 Retention leakage
 -----------------
 
-The specification's limit is 1 nA a bit at ff, 70 C, Va 0.7 V, Vmax 1.32 V. It is missed, and the row stays in
-signoff/pending with its best figure.
+The specification's limit is 1 nA a bit at ff, 70 C, Va 0.7 V, Vmax 1.32 V. It was met in a development run of
+the fifth attempt, but the CI run of the bench passed its time limit, so the row stays in signoff/pending.
 
 1. Supply selectors: two leaked 80 nA. Long idle-off pMOS brought them to 19.2 nA (see Selector leakage).
 2. Wordline drivers: one leaked 10.7 nA, and the merged row AND brought it to 2.9 nA (see Wordline driver).
@@ -151,3 +151,10 @@ signoff/pending with its best figure.
    That needs long-channel pMOS in the sense amplifier's output stage, short write-driver nMOS (longer nMOS leak
    more in this PDK) and a control with fewer and smaller kit cells, or a retention state that gates the
    periphery.
+4. The periphery that acts only in an access on the gated rail VAP, with the bitlines still precharged in
+   standby: 1.11 nA a bit (285 nA), of which 155 nA fed the bitlines through precharge into the cells' off access
+   devices.
+5. The bitlines left floating in standby by precharge_gate and VAP emptied by the standby switch: 0.607 nA a bit
+   (155 nA) after 20 standby cycles, with both words read right after the wake. The bitlines still drifted by up
+   to 22.8 mV in the last 200 ns, which bounds the rise to the settled figure at about 44 nA. The bench now idles
+   for 50 cycles, and with 1 ns steps on the extracted core that run took longer than its 60 minutes in CI.
