@@ -56,7 +56,7 @@ marked not measured or missed are in signoff/pending with their reasons.
 | function_0v6 (stretch): the same at Va 0.6 V, tt | 0 bits | stopped by the solver at 1024 ns | not measured, pending |
 | read_access: clock to Q, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 15.59 ns at ss, 0 C (extracted) | met |
 | read_noise_margin: mean − 3 sigma | at least 100 mV | lowest draw 307.6 mV (fs, 70 C) | see the run's report |
-| write_margin: mean − 3 sigma, sweep from Va | at least 100 mV | lowest draw 195.5 mV (sf, Va = Vmax = 1.08 V) | see the run's report |
+| write_margin: mean − 3 sigma, sweep from Va | at least 100 mV | lowest draw 481.4 mV (ss, 0 C, Vmax 1.08 V) | see the run's report |
 | retention_leakage: ff, 70 C, Vmax 1.32 V | at most 1 nA a bit | the CI run passed its 60-minute limit; 0.607 nA a bit in a development run with a shorter standby | not measured, pending |
 | supply_current: 10 MHz reads and writes, tt | at most 15 uA | 15.76 uA | **missed**, pending |
 | startup_vmax_current: Va at 0 V, 10 samples a corner | at most 1 uA | 0.061 uA at tt | met |
@@ -69,6 +69,7 @@ The project's own rows:
 | write_release: Vmax 1.32 V, sf and ss | at least 0 ns | 2.59 ns at sf (extracted) | met |
 | write_lead: Vmax 1.32 V, sf and ss | at least 0 ns | 1.92 ns at sf (extracted) | met |
 | addressing: wrong local wordlines over all 32 addresses, tt | 0 | 0 | met |
+| write_margin_conventional: Va = Vmax = 1.08 V, sf, mean − 3 sigma | at least 100 mV | lowest draw 195.5 mV | see the run's report |
 | wake_time: CEN to VAP within 5% and BUSY's reset released, ss | at most 20 ns | the ss run stopped at its first time point (11.57 ns in a development run) | not measured, pending |
 | sleep_delay: ff and fs | at least 5 ns | 12.77 ns at ff | met |
 | header_off_leakage: ff | at most 2 nA | 1.59 nA | met |
