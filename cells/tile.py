@@ -12,16 +12,14 @@ BLOCKS = 2
 CELL_X_UM = 2.6
 CELL_Y_UM = 1.6
 WIRE_FF_PER_UM = 0.2
-BITLINE_UM = ROWS * CELL_Y_UM + 10.0          # array plus the run to the column periphery
-LOCAL_WORDLINE_UM = COLUMNS * CELL_X_UM + 5.0
-GLOBAL_WORDLINE_UM = BLOCKS * (COLUMNS * CELL_X_UM + 10.0)
-VMC_MESH_UM = COLUMNS * ROWS * CELL_Y_UM + COLUMNS * CELL_X_UM
-VWL_UM = ROWS * CELL_Y_UM + 10.0
-
 # The macro simulates cell_block from its extraction, so it keeps only the wire outside the block: the bitlines'
 # run to the column periphery and the local wordlines' run from the drivers. VMC lies wholly inside the block.
 BITLINE_OUTSIDE_UM = 10.0
 LOCAL_WORDLINE_OUTSIDE_UM = 5.0
+LOCAL_WORDLINE_UM = COLUMNS * CELL_X_UM + LOCAL_WORDLINE_OUTSIDE_UM
+GLOBAL_WORDLINE_UM = BLOCKS * (COLUMNS * CELL_X_UM + 10.0)
+VMC_MESH_UM = COLUMNS * ROWS * CELL_Y_UM + COLUMNS * CELL_X_UM
+VWL_UM = ROWS * CELL_Y_UM + 10.0
 
 # LOADS FOR PARTIAL BENCHES
 # Where a testbench leaves the array out, 8 access gates (0.30 x 0.15 um, about 0.5 fF each) and the wire
