@@ -44,6 +44,16 @@ Supply current above its limit
    pMOS grew to 6.0 um, and the precharge gates were added, all of which switch
    in every cycle. No attempt at a fix has been made yet, so the row stays in signoff/pending with this figure.
 
+Wordline rise above its limit
+   The CI run gave 1.21 ns at ss, Vmax 1.32 V against the 1 ns of wordline_rise, where the first cut gave 0.85 ns.
+   The wordline driver's output pMOS now has its n-well on Vmax for standby leakage (0.71 nA at ff, 70 C against
+   0.8 nA), which raises its threshold while VWL sits at Va. No fix has been tried yet, so the row stays in
+   signoff/pending.
+
+Sense margin samples with no SAE edge
+   In the CI run two of the 120 sensemargin samples at sf, 70 C printed no SAE crossing, so sense_split and
+   sense_read have no figure there. The cause has not been looked into yet.
+
 Whole-macro power-up stalled the simulator
    A whole-macro run that ramped Vmax and then Va stopped with "time step too small" at the moment VAOK rose, near
    Va 0.52 V. At that Va the standard-cell logic is below threshold, so BUSY, RD and WR sat at mid-rail, and the

@@ -390,10 +390,12 @@ Every read, the one with CEN rising at its hold
 time included, returned its word. At Vmax 1.32 V the write released its wordline 2.59 ns (sf) and 4.45 ns (ss)
 before precharge or WE, and the driven bitline led the wordline by 1.92 ns (sf) and 3.42 ns (ss).
 
-On the schematic cell_block with the estimated wire, a development run at ss, 0 C gave 14.73 ns, so the drawn
-block adds about 0.9 ns. The block's own VMC settling after RD is 4.91 ns at ss on the extraction against 2.95 ns on
-the schematic, and the selector's weak internal nodes (the level shifter's output pull-up and the Va header
-enable) carry most of the difference.
+A development run of the same bench at ss, 0 C (``signoff sim signoff/sram.toml access --corner ss``, 05:52 UTC on
+2026-12-23, extracted core, started from a solved operating point) gave 14.73 ns, against the CI run's 15.59 ns from
+the set start. No ss run on the schematic cell_block was finished in this round, so the wiring's share of the
+access is not measured. The block's own VMC settling after RD is 4.91 ns at ss on the extraction against 2.95 ns on
+the schematic (signoff/cell_block.toml), and the selector's weak internal nodes (the level shifter's output
+pull-up and the Va header enable) carry most of the difference.
 
 Standby switch
 --------------

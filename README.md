@@ -46,8 +46,15 @@ switch, the output latch and the ASSIST_OFF register draw current.
 The figures below were printed by one run of `.ci/run` on a clean clone of commit a9f7440 with an empty HOME, on
 2026-12-23. "Extracted" means that the whole-macro bench simulated cell_block from its Magic extraction (528 fF of
 wiring), with the estimated wire outside the block. Other figures come from the schematic at Va 0.7 V. A row's
-figure is its worst case over the corners and samples that it names. That run did not end in SIGNOFF PASS: the rows
-marked not measured or missed are in signoff/pending with their reasons.
+figure is its worst case over the corners and samples that it names. signoff/cell_block.toml ended in
+`SIGNOFF PASS cell_block`, and signoff/sram.toml in `SIGNOFF FAIL sram (not signed off): 1 passed; failed: spec`, so
+`.ci/run` exited 1 after 104 minutes (525 CPU minutes on 8 cores). The rows marked not measured or missed were
+added to signoff/pending after that run, with their reasons. No CI run has yet checked that list.
+
+Two figures come from development runs of 2026-12-23, named where they are used. The retention run
+(`signoff sim signoff/sram.toml retention --corner ff`, started 03:42 UTC) used the schematic cell_block, 20 standby cycles
+and a solved operating point. The standby run (`signoff sim signoff/sram.toml standby --corner ss`, started 03:33 UTC)
+was made before the held-header instance was added to the bench.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -57,7 +64,7 @@ marked not measured or missed are in signoff/pending with their reasons.
 | read_access: clock to Q, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 15.59 ns at ss, 0 C (extracted) | met |
 | read_noise_margin: mean − 3 sigma | at least 100 mV | lowest draw 307.6 mV (fs, 70 C) | see the run's report |
 | write_margin: mean − 3 sigma, sweep from Va | at least 100 mV | lowest draw 481.4 mV (ss, 0 C, Vmax 1.08 V) | see the run's report |
-| retention_leakage: ff, 70 C, Vmax 1.32 V | at most 1 nA a bit | the CI run passed its 60-minute limit; 0.607 nA a bit in a development run with a shorter standby | not measured, pending |
+| retention_leakage: ff, 70 C, Vmax 1.32 V | at most 1 nA a bit | the CI run passed its 60-minute limit; 0.607 nA a bit in the development retention run | not measured, pending |
 | supply_current: 10 MHz reads and writes, tt | at most 15 uA | 15.76 uA | **missed**, pending |
 | startup_vmax_current: Va at 0 V, 10 samples a corner | at most 1 uA | 0.061 uA at tt | met |
 
@@ -70,7 +77,7 @@ The project's own rows:
 | write_lead: Vmax 1.32 V, sf and ss | at least 0 ns | 1.92 ns at sf (extracted) | met |
 | addressing: wrong local wordlines over all 32 addresses, tt | 0 | 0 | met |
 | write_margin_conventional: Va = Vmax = 1.08 V, sf, mean − 3 sigma | at least 100 mV | lowest draw 195.5 mV | see the run's report |
-| wake_time: CEN to VAP within 5% and BUSY's reset released, ss | at most 20 ns | the ss run stopped at its first time point (11.57 ns in a development run) | not measured, pending |
+| wake_time: CEN to VAP within 5% and BUSY's reset released, ss | at most 20 ns | the ss run stopped at its first time point (11.57 ns in the development standby run) | not measured, pending |
 | sleep_delay: ff and fs | at least 5 ns | 12.77 ns at ff | met |
 | header_off_leakage: ff | at most 2 nA | 1.59 nA | met |
 | wordline_driver_idle: ff | at most 0.8 nA | 0.71 nA | met |
