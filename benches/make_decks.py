@@ -132,7 +132,9 @@ def supply_averages(start_ns, stop_ns):
 
 def activity_deck():
     operations = patterns.activity_operations()
-    first = patterns.START_NS + patterns.PERIOD_NS
+    # The first write also wakes the macro from the idle cycle's standby, so the average starts at the second
+    # write and covers the three whole write and read pairs that run with CEN low throughout.
+    first = patterns.START_NS + 3 * patterns.PERIOD_NS
     stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS
     lines = ["activity bench: alternating writes and reads at 10 MHz", GENERATED] + supplies()
     lines += stimulus_and_macro(operations) + initial_state(operations)

@@ -33,15 +33,18 @@ XB_D6 D6 S_LOW VA_TB 0 sg13g2_buf_2
 XB_D7 D7 S_LOW VA_TB 0 sg13g2_buf_2
 
 * CONTROL AND DECODE
-* The gated rail is joined to VA and AWAKE held high, because the bench reads one word of a macro that is
-* already awake. The assist-off register's output is held low.
+* The gated rail is joined to VA, because the bench reads one word of a macro that is already awake.
+* AWAKE is held low for the first 2 ns, as the standby switch holds it until VAP has settled, so every
+* block register starts reset whatever state the mismatch draw leaves in the flops. The assist-off
+* register's output is held low.
 XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 AOR
 + OUT S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7
 + M0 M1 M2 M3 M4 M5 M6 M7 LAT RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHC0 PCHC1 RD0 RD1 WR0 WR1
 + WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 BUSY AWAKE VA 0 control
 XPG0 PCHC0 0 PCHB0 VA 0 precharge_gate
 XPG1 PCHC1 0 PCHB1 VA 0 precharge_gate
-RAWAKE VA AWAKE 1k
+VAWAKE AWAKE_SRC 0 pwl(0 0 2n 0 2.1n {vdd})
+XB_AWAKE AWAKE AWAKE_SRC VA_TB 0 sg13g2_buf_2
 RAOR AOR 0 1k
 XDEC RA0 RA1 RA2 RA3 DEC_EN GWL0 GWL1 GWL2 GWL3 GWL4 GWL5 GWL6 GWL7 GWL8 GWL9 GWL10 GWL11 GWL12 GWL13
 + GWL14 GWL15 VA 0 row_decoder

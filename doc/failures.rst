@@ -37,22 +37,62 @@ Whole-macro runs stopped by the solver
       rose, and the standby bench at ss stopped at its first time point. Those rows are not measured and stay in
       signoff/pending. ngspice names the bench clock buffer's inner node in every whole-macro stop, but a trial
       with the registers clocked through a buffer on VAP stopped as well, so the cause is not yet found.
+   7. Option trials on the power-up sequence deck of that CI run (tt, sample 1), each run to its stop: trapezoidal
+      integration (389.41 ns), sparse instead of KLU with itl4=100 (389.60 ns), itl4=100 (389.60 ns),
+      vntol=1e-5 with abstol=1e-11 (389.60 ns) and gmin=1e-10 (389.60 ns). None moved the stop, and each still
+      named the clock buffer's inner node.
+   8. The bench clock fed from its ideal step through 1 kohm, with no kit buffer on CLK. The power-up sequence
+      deck then ran its whole 1200 ns, and the fs pattern deck its whole 2200 ns with no bit read wrong. But the
+      tt deck at Va 0.6 V stopped earlier, at 302 ns, and the access decks at ss and sf, Vmax 1.32 V (run with the
+      resized wordline driver), which had finished with the buffer, stopped at 222 and 214 ns. Each of these stops
+      named CLK itself. The stop moves with any change to the clock's driver rather than going away, so the
+      buffer stays and the cause is still open.
 
 Supply current above its limit
    The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut
    gave 12.9 uA. The write drivers' pull-downs doubled to 4.0 um at minimum length, the wordline drivers' output
    pMOS grew to 6.0 um, and the precharge gates were added, all of which switch
-   in every cycle. No attempt at a fix has been made yet, so the row stays in signoff/pending with this figure.
+   in every cycle. A breakdown with each group on its own ideal source (tt, 200 to 1000 ns) gave, from VA, the
+   control 8.07 uA, the precharge 2.12 uA, the sense amplifiers 1.14 uA, the VAP recharge 1.21 uA and the rest
+   under 0.4 uA each, and from VMAX the two blocks 3.20 uA. The static current is about 30 nA. The recharge
+   came from the bench, whose idle first cycle puts the macro in standby, so the first write also woke it
+   inside the averaging window, which the row's condition (CEN low throughout) excludes. The average now
+   starts at the second write and covers three whole write and read pairs. Over the three pairs from 250 to
+   850 ns the breakdown run gave 14.49 uA, and the activity bench with its new window gave 14.50 uA
+   (`signoff sim signoff/sram.toml activity --corner tt`, 12:09 UTC), so the row is met.
 
 Wordline rise above its limit
    The CI run gave 1.21 ns at ss, Vmax 1.32 V against the 1 ns of wordline_rise, where the first cut gave 0.85 ns.
    The wordline driver's output pMOS now has its n-well on Vmax for standby leakage (0.71 nA at ff, 70 C against
-   0.8 nA), which raises its threshold while VWL sits at Va. No fix has been tried yet, so the row stays in
-   signoff/pending.
+   0.8 nA), which raises its threshold while VWL sits at Va. Attempts on the wldrv bench, Vmax 1.32 V:
+
+   1. XPD's n-well on VWL with nothing else changed: read rise 0.83 ns at ss, but the idle current at ff, 70 C
+      rose to 2.68 nA.
+   2. A sweep of 108 sizings of the existing circuit (XPD 5 to 7 um wide and 0.13 to 0.20 um long, the stack,
+      XND and the shifter loads): the fastest point within the idle limit gave 1.175 ns at ss (0.728 nA), and
+      the fastest point of all 1.012 ns (1.45 nA).
+   3. The shifter loads moved to Vmax, so that an idle HIGHB holds XPD off with its n-well on VWL, and XPD cut
+      to 4.0/0.13 um: 0.972 ns at ss and 0.782 nA at ff, 70 C, with the wordline fall 0.7 to 0.9 ns slower at
+      every corner. In the whole-macro access bench it gave write_release 1.91 ns and write_lead 1.74 ns at sf,
+      Vmax 1.32 V, but the ss run stopped with "time step too small" at 222 ns, where the present driver's run
+      finishes. It is not adopted, so the row stays in signoff/pending.
 
 Sense margin samples with no SAE edge
-   In the CI run two of the 120 sensemargin samples at sf, 70 C printed no SAE crossing, so sense_split and
-   sense_read have no figure there. The cause has not been looked into yet.
+   In the CI run two of the 120 sensemargin samples at sf, 70 C (13 and 18) printed no SAE crossing, so
+   sense_split and sense_read had no figure there. The bench held BUSY at 0 V by .ic for the operating point
+   only, and in these two draws the BUSY flop's own latch came up set. BUSY rose before the clock, the timing
+   chain ran and reset the block registers across the clock edge, and no read started. The bench now holds
+   AWAKE low for its first 2 ns, as the standby switch does until VAP has settled, so every block register
+   starts reset. The same two draws then gave 413.2 and 463.5 mV of split at SAE and read right.
+
+SLEEP not forced high while Va comes up
+   The power-up sequence run showed SLEEP at only 0.19 V and VAP at 0.17 V when VAOK rose at Va 0.48 V, so the
+   sleep clamps were off and RD and WR floated near 0.25 V. As VAOK rose, a selector took that as a read and drove
+   its block's VMC towards Vmax. The pMOS that force SLEEP high (and those that hold the sleep delay charged) have
+   their n-wells on Vmax, which leaves them below threshold at that Va. A trial with the n-wells of the standby
+   switch's pMOS that conduct in standby moved to Va brought SLEEP to 0.46 V and RD and WR below 0.1 V when VAOK
+   rose. One selector still sent its VMC to 1.1 V for about 2 ns, because its level shifter had come up set
+   while Va was low, and that trial run (with the kit buffer still on CLK) stopped at 424 ns. The change is not adopted yet, because the standby rows have not been run with it.
 
 Whole-macro power-up stalled the simulator
    A whole-macro run that ramped Vmax and then Va stopped with "time step too small" at the moment VAOK rose, near
