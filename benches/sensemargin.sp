@@ -34,8 +34,9 @@ XB_D7 D7 S_LOW VA_TB 0 sg13g2_buf_2
 
 * CONTROL AND DECODE
 * The gated rail is joined to VA, because the bench reads one word of a macro that is already awake.
-* AWAKE is held low for the first 2 ns, as the standby switch holds it until VAP has settled, so every
-* block register starts reset whatever state the mismatch draw leaves in the flops. The assist-off
+* AWAKE is held low for the first 0.5 ns, as the standby switch holds it until VAP has settled, so every
+* block register starts reset whatever state the mismatch draw leaves in the flops. The release comes
+* early because BUSY's reset takes about 3 ns to clear at ss, 0 C, and must clear before the clock. The assist-off
 * register's output is held low.
 XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 AOR
 + OUT S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7
@@ -43,7 +44,7 @@ XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 AOR
 + WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 BUSY AWAKE VA 0 control
 XPG0 PCHC0 0 PCHB0 VA 0 precharge_gate
 XPG1 PCHC1 0 PCHB1 VA 0 precharge_gate
-VAWAKE AWAKE_SRC 0 pwl(0 0 2n 0 2.1n {vdd})
+VAWAKE AWAKE_SRC 0 pwl(0 0 0.5n 0 0.6n {vdd})
 XB_AWAKE AWAKE AWAKE_SRC VA_TB 0 sg13g2_buf_2
 RAOR AOR 0 1k
 XDEC RA0 RA1 RA2 RA3 DEC_EN GWL0 GWL1 GWL2 GWL3 GWL4 GWL5 GWL6 GWL7 GWL8 GWL9 GWL10 GWL11 GWL12 GWL13

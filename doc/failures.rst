@@ -82,8 +82,12 @@ Sense margin samples with no SAE edge
    sense_split and sense_read had no figure there. The bench held BUSY at 0 V by .ic for the operating point
    only, and in these two draws the BUSY flop's own latch came up set. BUSY rose before the clock, the timing
    chain ran and reset the block registers across the clock edge, and no read started. The bench now holds
-   AWAKE low for its first 2 ns, as the standby switch does until VAP has settled, so every block register
-   starts reset. The same two draws then gave 413.2 and 463.5 mV of split at SAE and read right.
+   AWAKE low at the start, as the standby switch does until VAP has settled, so every block register starts
+   reset. A first release at 2 ns mended those two draws (413.2 and 463.5 mV) but, in the CI run of commit
+   44e8677, left four draws at ss, 0 C with no SAE edge, because BUSY's reset took about 3 ns to clear there
+   and cleared too close to the clock. With the release at 0.5 ns all 120 draws read right
+   (`signoff sim signoff/sram.toml sensemargin --corner ss,sf --at vmax=1.08 --at temp=0,70 --samples 30`,
+   13:25 UTC), and sense_split gave 132.3 mV at ss, 0 C against 60 mV.
 
 SLEEP not forced high while Va comes up
    The power-up sequence run showed SLEEP at only 0.19 V and VAP at 0.17 V when VAOK rose at Va 0.48 V, so the
