@@ -84,7 +84,7 @@ The project's own rows:
 | wordline_rise: Vmax 1.32 V | at most 1 ns | 1.21 ns at ss | **missed**, pending |
 | output_latch_leakage: ff | at most 1 nA a bit | 0.70 nA | met |
 | assist_off_function: tt | 0 bits | 0 bits (extracted) | met |
-| assist_off_rails: tt | at most 30 mV | 593 mV, from the first 0.01 ns of the run | pending (27.8 mV after 100 ns, see below) |
+| assist_off_rails: tt | at most 30 mV | 27.84 mV (extracted, CI run of commit 44e8677) | met |
 | assist_off_conventional: Va = Vmax = 1.08 V, sf | 0 bits | stopped by the solver at 910 ns | not measured, pending |
 | powerup_sequence: Vmax, then Va, then a write and a read of each block | 0 bits | both samples stopped by the solver as VAOK rose | not measured, pending |
 | vmc_settle (signoff/cell_block.toml): RD to VMC within 30 mV of Vmax | at most 5 ns | 4.91 ns at ss (extracted) | met |
@@ -92,8 +92,7 @@ The project's own rows:
 
 The whole-macro runs start with the cells and rails set and no operating point (doc/failures.rst, "Whole-macro runs
 stopped by the solver"). The assist-off rail readout took the first instants, where the selectors' gates are still
-settling, so it now leaves the first period out. Read that way, the same waveform gives 27.8 mV; that figure has
-not yet come from a CI run.
+settling, so it now leaves the first period out, and the CI run of commit 44e8677 gave 27.84 mV that way.
 
 ## Use
 
