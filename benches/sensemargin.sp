@@ -36,8 +36,8 @@ XB_D7 D7 S_LOW VA_TB 0 sg13g2_buf_2
 * The gated rail is joined to VA, because the bench reads one word of a macro that is already awake.
 * AWAKE is held low for the first 0.5 ns, as the standby switch holds it until VAP has settled, so every
 * block register starts reset whatever state the mismatch draw leaves in the flops. The release comes
-* early because BUSY's reset takes about 3 ns to clear at ss, 0 C, and must clear before the clock. The assist-off
-* register's output is held low.
+* early because BUSY's reset takes about 3 ns to clear at ss, 0 C, and must clear before the clock.
+* The assist-off register's output is held low.
 XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 AOR
 + OUT S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7
 + M0 M1 M2 M3 M4 M5 M6 M7 LAT RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHC0 PCHC1 RD0 RD1 WR0 WR1

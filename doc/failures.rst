@@ -96,7 +96,8 @@ SLEEP not forced high while Va comes up
    their n-wells on Vmax, which leaves them below threshold at that Va. A trial with the n-wells of the standby
    switch's pMOS that conduct in standby moved to Va brought SLEEP to 0.46 V and RD and WR below 0.1 V when VAOK
    rose. One selector still sent its VMC to 1.1 V for about 2 ns, because its level shifter had come up set
-   while Va was low, and that trial run (with the kit buffer still on CLK) stopped at 424 ns. The change is not adopted yet, because the standby rows have not been run with it.
+   while Va was low, and that trial run (with the kit buffer still on CLK) stopped at 424 ns. The change is not
+   adopted yet, because the standby rows have not been run with it.
 
 Whole-macro power-up stalled the simulator
    A whole-macro run that ramped Vmax and then Va stopped with "time step too small" at the moment VAOK rose, near

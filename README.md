@@ -65,7 +65,7 @@ was made before the held-header instance was added to the bench.
 | read_noise_margin: mean − 3 sigma | at least 100 mV | lowest draw 307.6 mV (fs, 70 C) | see the run's report |
 | write_margin: mean − 3 sigma, sweep from Va | at least 100 mV | lowest draw 481.4 mV (ss, 0 C, Vmax 1.08 V) | see the run's report |
 | retention_leakage: ff, 70 C, Vmax 1.32 V | at most 1 nA a bit | the CI run passed its 60-minute limit; 0.607 nA a bit in the development retention run | not measured, pending |
-| supply_current: 10 MHz reads and writes, CEN low, tt | at most 15 uA | 14.50 uA (development run of the activity bench, averaged after the wake) | met, not yet from a CI run |
+| supply_current: 10 MHz reads and writes, CEN low, tt | at most 15 uA | 14.50 uA (CI run of commit 44e8677, averaged after the wake) | met |
 | startup_vmax_current: Va at 0 V, 10 samples a corner | at most 1 uA | 0.061 uA at tt | met |
 
 The project's own rows:
