@@ -49,7 +49,10 @@ wiring), with the estimated wire outside the block. Other figures come from the 
 figure is its worst case over the corners and samples that it names. signoff/cell_block.toml ended in
 `SIGNOFF PASS cell_block`, and signoff/sram.toml in `SIGNOFF FAIL sram (not signed off): 1 passed; failed: spec`, so
 `.ci/run` exited 1 after 104 minutes (525 CPU minutes on 8 cores). The rows marked not measured or missed were
-added to signoff/pending after that run, with their reasons. No CI run has yet checked that list.
+added to signoff/pending after that run, with their reasons. A later run of `.ci/run` on a clean clone of commit
+44e8677 (about 85 minutes) ended the same way, and it supplied the supply_current and assist_off_rails figures below.
+Its spec failures outside signoff/pending were sense_split and sense_read. Four samples at ss, 0 C had no SAE edge,
+and the bench was mended after that run. No CI run has yet checked the list as it now stands.
 
 Two figures come from development runs of 2026-12-23, named where they are used. The retention run
 (`signoff sim signoff/sram.toml retention --corner ff`, started 03:42 UTC) used the schematic cell_block, 20 standby cycles
