@@ -12,8 +12,15 @@ EDGE_NS = 0.1
 # the rails were fed through 1 ohm. The rails are now the sources' own nodes, a 1 Tohm shunt on every node keeps
 # the inner nodes of the powered-down VAP domain on a DC path, and steps are capped at 1 ns. The shunts draw about
 # 0.7 pA from a node at Va, a few nA over the whole macro, which can only raise the retention figure.
-OPTIONS = "option method=gear reltol=1e-4 klu rshunt=1e12"
+# The stops that remained came from a Newton iteration that left every node NaN (ngspice's ngdebug names it), at
+# events where many nodes move at once. A truncation-error factor of 1 instead of 7 (trtol) takes steps about half
+# as long there, and the power-up sequence deck that had stopped at 389.6 ns ran to its end.
+OPTIONS = "option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12"
 STEP = "1n"
+# The retention run idles 15 us with the clock stopped while the floating bitlines settle (time constant about
+# 6 us at ff, 70 C). Its step cap is 10 ns, not 1 ns: the same 150-cycle deck gave 1.77 mV of drift in 7.7 minutes
+# with the 10 ns cap, where the 1 ns cap had needed 13 minutes for 50 cycles.
+RETENTION_MAX_STEP = "10n"
 POWERUP_STEP = "5n"     # Va stays at 0 V, so nothing switches in the slow Vmax ramp
 PINS = ["CLK", "CEN", "WEN"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(8)] + ["ASSIST_OFF"]
 
@@ -151,19 +158,25 @@ def activity_deck():
 # Each group's current is read from the 0 V meters in its feeds, in nA. The Va headers feed both VMC and the
 # wordline supply, so the cells' share is the headers' feed less the metered wordline supply.
 RETENTION_GROUPS = {
-    "cells_vmc_na": "i(VM_BLOCKS_VA) - i(VM_B0_VWL) - i(VM_B1_VWL)",
-    "wordline_drivers_na": "i(VM_B0_VWL) + i(VM_B1_VWL) + i(VM_WORDLINE_VA) + i(VM_WORDLINE_VMAX)",
-    "bitlines_precharge_na": "i(VM_PRECHARGE)",
-    "write_drivers_na": "i(VM_WRITE_VA)",
+    "cells_vmc_na": "@RM_BLOCKS_VA[i] - i(VM_B0_VWL) - i(VM_B1_VWL)",
+    "wordline_drivers_na": "i(VM_B0_VWL) + i(VM_B1_VWL) + @RM_WORDLINE_VA[i] + @RM_WORDLINE_VMAX[i]",
+    "bitlines_precharge_na": "@RM_PRECHARGE[i]",
+    "write_drivers_na": "@RM_WRITE_VA[i]",
     "vap_domain_na": "i(VM_VAP)",
-    "always_on_na": "i(VM_SWITCH_VA) + i(VM_SWITCH_VMAX) - i(VM_VAP) + i(VM_ALWAYS_ON)",
-    "selectors_na": "i(VM_BLOCKS_VMAX)",
-    "va_detect_na": "i(VM_DETECTOR_VA) + i(VM_DETECTOR_VMAX)",
+    "always_on_na": "@RM_SWITCH_VA[i] + @RM_SWITCH_VMAX[i] - i(VM_VAP) + @RM_ALWAYS_ON[i]",
+    "selectors_na": "@RM_BLOCKS_VMAX[i]",
+    "va_detect_na": "@RM_DETECTOR_VA[i] + @RM_DETECTOR_VMAX[i]",
 }
 
 
 def metered_macro():
-    """The macro's lines flat in the deck, with a 0 V meter in every group's feed."""
+    """The macro's lines flat in the deck, with a meter in every group's feed.
+
+    The Va and Vmax feeds are metered by 1 mOhm sense resistors, whose current ngspice reports as @RM_X[i]: with a
+    0 V source in each of these eleven feeds, the run took ten times as long for the same simulated time (300 ns
+    at tt took 2 minutes with the resistors and did not reach 20 ns in 5 minutes with the sources). A nanoampere
+    drops 1 pV across one, and double precision resolves about 0.1 pA. The VAP and VWL meters stay 0 V sources,
+    which cost nothing measurable."""
     from cells import tile
 
     feeds = {group: f"F_{group.upper()}" for group in tile.FEEDS}
@@ -171,7 +184,7 @@ def metered_macro():
     lines = []
     for group, pin in tile.FEEDS.items():
         if group != "switch_vap":
-            lines.append(f"VM_{group.upper()} {pin} {feeds[group]} 0")
+            lines.append(f"RM_{group.upper()} {pin} {feeds[group]} 1m")
     lines.append("VM_VAP F_VAP VAP 0")
     for block in range(tile.BLOCKS):
         lines.append(f"VM_B{block}_VWL B{block}_VWL B{block}_VWLD 0")
@@ -184,7 +197,7 @@ def retention_deck():
     standby_end = patterns.standby_end_ns(operations)
     start = standby_end - 200
     meters = " ".join(expression for term in RETENTION_GROUPS.values() for expression in term.split()
-                      if expression.startswith("i("))
+                      if expression.startswith(("i(", "@")))
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     bitlines = " ".join(f"v(B{block}_{side}{column})" for block in range(2) for side in ("BL", "BLB")
                         for column in range(8))
@@ -193,7 +206,7 @@ def retention_deck():
     lines += stimulus_and_macro(operations, macro=metered_macro()) + initial_state(operations, path="")
     lines += [".control", OPTIONS,
               f"save v(CLK) v(VA) {saved} {bitlines} i(VVA) i(VVMAX) {' '.join(sorted(set(meters.split())))}",
-              f"tran {STEP} {stop:g}n uic"]
+              f"tran {STEP} {stop:g}n 0 {RETENTION_MAX_STEP} uic"]
     lines += [f"meas tran va_avg avg i(VVA) from={start:g}n to={standby_end:g}n",
               f"meas tran vmax_avg avg i(VVMAX) from={start:g}n to={standby_end:g}n",
               "let leakage_na_per_bit = (abs(va_avg) + abs(vmax_avg)) * 1e9 / 256",
@@ -243,8 +256,13 @@ def powerup_sequence_deck():
               f"VVA VA 0 {va}", f"VTB VA_TB 0 {va}", ""]
     lines += stimulus_and_macro(operations)
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
-    lines += [".control", OPTIONS, f"save v(CLK) v(VA) {saved}",
-              f"tran {STEP} {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
+    # Va at which the detector releases VAOK, printed beside the count: it moves with each mismatch sample.
+    lines += [".control", OPTIONS, f"save v(CLK) v(VA) v(VMAX) v(XDUT.VAOK) {saved}",
+              f"tran {STEP} {stop:g}n uic",
+              "let vaok_half = v(VMAX)[length(v(VMAX)) - 1] / 2",
+              "meas tran vaok_va find v(VA) when v(XDUT.VAOK)=$&vaok_half rise=1",
+              "let vaok_va_mv = vaok_va * 1e3", 'echo "vaok_va_mv = $&vaok_va_mv"',
+              "set wr_singlescale", "set wr_vecnames",
               f"wrdata powerup.txt v(CLK) v(VA) {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

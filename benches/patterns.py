@@ -77,7 +77,7 @@ def addressing_operations():
     return operations
 
 
-STANDBY_CYCLES = 50     # clock stopped in standby until every bitline has settled
+STANDBY_CYCLES = 150    # clock stopped in standby until every bitline has settled
 
 
 def retention_operations():

@@ -89,6 +89,13 @@ xwd1_7 DR7 WE1 VA_TB VA_TB VA VAP 0 write_driver
 * WIRE
 c_vap VAP 0 100f $ VAP mesh across the periphery
 
+* STARTING GUESS
+* At ss, 0 C the operating point failed (gmin and source stepping, then the transient op) with every node NaN.
+* The run starts in standby, so the solver is told where to look: VAP and the held VAP at 0 V, SLEEP at Va and
+* x1's header gate at Vmax. These are guesses only; the operating point is still solved in full. ngspice did
+* not take {vdd} here (the ss run failed as before), so the guesses are plain numbers: Va 0.7 V and Vmax 1.2 V.
+.nodeset v(vap)=0 v(vap_held)=0 v(sleep)=0.7 v(x1.hgate)=1.2
+
 .control
 option method=gear reltol=1e-4 rshunt=1e12
 save v(cen) v(busy) v(va) v(vmax) v(vap) v(sleep) v(awake) v(x2.hgate) v(sleep_held) v(awake_held) i(vmeas_va) i(vmeas_vmax) i(vmeas_vap) i(vmeas_header)

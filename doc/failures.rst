@@ -47,6 +47,17 @@ Whole-macro runs stopped by the solver
       resized wordline driver), which had finished with the buffer, stopped at 222 and 214 ns. Each of these stops
       named CLK itself. The stop moves with any change to the clock's driver rather than going away, so the
       buffer stays and the cause is still open.
+   9. With ngspice's ngdebug variable set, the power-up sequence deck (tt, sample 1) reported every node NaN at its
+      stop at 389.595 ns. So a Newton iteration that diverged ended each run, and the clock buffer's node is named
+      only because it is the first node checked. A 1 fF shunt capacitor on every node and a run without the
+      1 Tohm shunts stopped at the same 389.595 ns, and reltol=1e-3 stopped earlier, at 386.3 ns. maxord=1 passed
+      the stop (it was ended at 957 ns), and reltol=1e-5 and trtol=1 (the truncation-error factor, 7 by default)
+      each ran the whole 1200 ns with no bit read wrong, in 9.9 and 9.1 minutes with five runs sharing the machine.
+   10. trtol=1 is now in every whole-macro deck. The runs that had stopped then finished: the retention run at ff,
+      70 C (it had stopped at 415.7 ns as SLEEP rose), the pattern at fs and ss (0 bits wrong) and at tt with
+      Va 0.6 V (0 bits wrong), the assist-off pattern at sf, Va = Vmax = 1.08 V (0 bits wrong) and both power-up
+      sequence samples (0 bits wrong). The pattern at tt, ff and sf still read no bit wrong. A pattern run now
+      takes 25 to 35 minutes with six to eight runs sharing the machine.
 
 Supply current above its limit
    The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut
@@ -164,6 +175,16 @@ VAP floated in standby
    standby current. An nMOS (0.50/0.13 um) now empties VAP while SLEEP is high, and the header's off current, read
    with VAP held at 0 V, is 1.59 nA at ff, 70 C against the 2 nA of header_off_leakage.
 
+Standby operating point at ss
+   The standby bench's operating point at ss, 0 C failed (gmin stepping, source stepping and the transient
+   operating point) with every node NaN, so no standby row was measured there. Dropping instances named no single
+   culprit: the switch with the control, or with the decoder, converged, with the control and the eight write
+   drivers of one block it failed, and with all sixteen it converged. ngspice's transient operating point with
+   10 ps steps over 100 ns converged but left VAP at 0.33 V, which would have shortened the wake. The deck now gives
+   the standby state as a starting guess (.nodeset of VAP at 0 V, SLEEP at Va and the header gate at Vmax), and the
+   operating point converges by gmin stepping with VAP at 0.7 uV. ngspice did not take {vdd} in .nodeset (that run
+   failed as before), so the guesses are plain numbers. Wake time at ss, 0 C is 11.56 ns against 20.
+
 Wake while Va comes up
    With CEN high while Va came up, the sleep delay started with its plate empty. So SLEEP fell for one delay as soon
    as VAOK rose, and the VAP domain powered up near Va 0.5 V. A pMOS now holds the plate charged while VAOK is low.
@@ -194,7 +215,7 @@ Retention leakage
 -----------------
 
 The specification's limit is 1 nA a bit at ff, 70 C, Va 0.7 V, Vmax 1.32 V. It was met in a development run of
-the fifth attempt, but the CI run of the bench passed its time limit, so the row stays in signoff/pending.
+the fifth attempt, but the CI run of the bench passed its time limit. Items 6 and 7 made the run short enough.
 
 1. Supply selectors: two leaked 80 nA. Long idle-off pMOS brought them to 19.2 nA (see Selector leakage).
 2. Wordline drivers: one leaked 10.7 nA, and the merged row AND brought it to 2.9 nA (see Wordline driver).
@@ -213,3 +234,12 @@ the fifth attempt, but the CI run of the bench passed its time limit, so the row
    (155 nA) after 20 standby cycles, with both words read right after the wake. The bitlines still drifted by up
    to 22.8 mV in the last 200 ns, which bounds the rise to the settled figure at about 44 nA. The bench now idles
    for 50 cycles, and with 1 ns steps on the extracted core that run took longer than its 60 minutes in CI.
+6. The run itself was slow because of its meters, not its length: with a 0 V source in each of the eleven Va and
+   Vmax feeds, 300 ns at tt had not reached 20 ns after 5 minutes, and with 1 mOhm sense resistors in their place
+   it ran all 300 ns in 2 minutes. The feeds now have sense resistors. The retention run at ff, 70 C with 50
+   standby cycles then stopped at 415.7 ns as SLEEP rose, and with trtol=1 (see Whole-macro runs stopped by the
+   solver) it finished in 13 minutes: 0.619 nA a bit, both words read right, but 13.6 mV of bitline drift in the
+   last 200 ns against 5 mV. From 22.8 mV after 2 us and 13.6 mV after 5 us the bitlines settle with a time
+   constant of about 6 us.
+7. The bench now idles for 150 cycles (15 us), with steps capped at 10 ns instead of 1 ns: 0.625 nA a bit, both
+   words read right and 1.77 mV of drift, in 7.7 minutes.

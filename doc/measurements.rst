@@ -296,6 +296,37 @@ Va detector                                     0.02
 The cells themselves account for about 0.85 nA a bit, so the periphery, and
 above all the kit logic and the sense amplifiers, carry the miss.
 
+Retention with the gated periphery
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The retention bench of the present design (the periphery on VAP, the bitlines floating in standby, 150 standby
+cycles, the extracted core), run by hand at ff, 70 C, Va 0.7 V, Vmax 1.32 V from the deck that
+``signoff sim signoff/sram.toml retention --corner ff --at vmax=1.32 --at temp=70`` wrote, with the step cap at
+10 ns (the committed setting) and again at 1 ns:
+
+=========================================  ============  ============  =======
+Figure                                     10 ns cap     1 ns cap      Budget
+=========================================  ============  ============  =======
+Macro, nA a bit (limit 1)                  0.6248        0.6246
+From VA, nA                                128.85        128.85
+From VMAX, nA                              31.10         31.05
+Cells through VMC, nA                      65.35         65.35         80
+Wordline drivers, nA                       22.91         22.90         25
+Bitlines and precharge, nA                 29.98         29.98         60
+Write drivers, nA                          0.012         0.011         5
+VAP domain, nA                             0.48          0.48          5
+Always-on logic, nA                        16.69         16.68         15
+Selectors, nA                              19.31         19.28         15
+Va detector, nA                            5.22          5.22          5
+Bitline drift in the last 200 ns, mV       1.77          1.77          5
+Bits read wrong after the wake             0             0             0
+Run time, minutes                          7.7           16.2
+=========================================  ============  ============  =======
+
+The groups add up to the two pins' total within 0.1 nA. The always-on logic, the selectors and the Va detector
+are over their shares of the plan's budget by 1.7, 4.3 and 0.2 nA; those rows are printed beside the limit and gate
+nothing, and the macro is 96 nA under its 256 nA.
+
 Power-up
 ~~~~~~~~
 
@@ -411,3 +442,9 @@ ff      4.43          12.77            1.59              8.75
 sf      7.13          21.15            0.34              0.66
 fs      7.17          24.20            0.35              2.82
 ======  ============  ===============  ================  ==================
+
+The ss run's operating point failed with every node NaN. With the standby state given as a starting guess
+(.nodeset on VAP, SLEEP and the header gate; see Design failures, Standby), the development run
+``signoff sim signoff/sram.toml standby`` gave at ss, 0 C: wake 11.56 ns (limit 20), sleep delay 44.17 ns,
+header off current 0.027 nA, switch standby current 0.23 nA and 0.35 mV of SLEEP while BUSY held it (limit 50).
+The same run met every standby row at the other four corners.
