@@ -43,37 +43,31 @@ switch, the output latch and the ASSIST_OFF register draw current.
 
 ## Results
 
-The figures below were printed by one run of `.ci/run` on a clean clone of commit a9f7440 with an empty HOME, on
-2026-12-23. "Extracted" means that the whole-macro bench simulated cell_block from its Magic extraction (528 fF of
-wiring), with the estimated wire outside the block. Other figures come from the schematic at Va 0.7 V. A row's
+The figures below were printed by one run of `.ci/run` on a clean clone of commit 2c5ee8c with an empty HOME, on
+2026-12-23 (started 18:37 UTC). "Extracted" means that the whole-macro bench simulated cell_block from its Magic
+extraction, with the estimated wire outside the block. Other figures come from the schematic at Va 0.7 V. A row's
 figure is its worst case over the corners and samples that it names. signoff/cell_block.toml ended in
-`SIGNOFF PASS cell_block`, and signoff/sram.toml in `SIGNOFF FAIL sram (not signed off): 1 passed; failed: spec`, so
-`.ci/run` exited 1 after 104 minutes (525 CPU minutes on 8 cores). The rows marked not measured or missed were
-added to signoff/pending after that run, with their reasons. A later run of `.ci/run` on a clean clone of commit
-44e8677 (about 85 minutes) ended the same way, and it supplied the supply_current and assist_off_rails figures below.
-Its spec failures outside signoff/pending were sense_split and sense_read. Four samples at ss, 0 C had no SAE edge,
-and the bench was mended after that run. No CI run has yet checked the list as it now stands.
+`SIGNOFF PASS cell_block`, and signoff/sram.toml in `SIGNOFF OPEN sram (not signed off): 1 passed; open: spec`:
+42 of its 52 spec items passed, and the ten that failed are all in signoff/pending (three missed limits and seven
+rows whose model or self-test is not built yet). The planted fault of an early WE release was caught by
+write_release, and the access gate drawn at the kit minimum by the LVS of cell_block. `.ci/run` exited 0 after 108 minutes (694 CPU minutes on 8 cores), against the 30 minutes it aims at.
 
-Several figures come from development runs of 2026-12-23 after that, each made with
-`signoff sim signoff/sram.toml BENCH` at the corners named, on the extracted core and with the decks as committed
-here: the standby bench at every corner (started 16:50 UTC), the retention bench at ff, 70 C, Vmax 1.32 V (by hand
-from the deck that signoff wrote, about 17:30 UTC; see doc/measurements.rst, "Retention with the gated periphery"), the
-pattern bench at fs and ss, at Va 0.7 and 0.6 V (17:14 UTC) and at tt, ff and sf (17:56 UTC), the assist-off
-pattern at sf, Va = Vmax = 1.08 V (17:14 UTC), and the power-up sequence (18:11 UTC). They are marked "development
-run" below. The solver stops that had left rows unmeasured were Newton iterations that went NaN, and a truncation
-factor trtol=1 in the whole-macro decks took the runs through them (doc/failures.rst, "Whole-macro runs stopped by
-the solver", items 9 and 10).
+The solver stops that had left rows unmeasured in earlier runs were Newton iterations that went NaN, and the
+truncation factor trtol=1 in the whole-macro decks took the runs through them (doc/failures.rst, "Whole-macro runs
+stopped by the solver", items 9 and 10). Development runs made before that CI run, with the same decks, are
+described in doc/failures.rst and doc/measurements.rst; the pattern run at ss with Va 0.6 V, outside every row, read
+36 bits wrong.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | function_typical: checkerboard and inverse with standby cycles, tt | 0 bits | 0 bits (extracted) | met |
-| function_corners: the same at all five corners | 0 bits | 0 bits at every corner (extracted, development run) | met |
-| function_0v6 (stretch): the same at Va 0.6 V, tt | 0 bits | 0 bits (extracted, development run); outside the row, 0 bits at ff and fs and 36 at ss | met |
-| read_access: clock to Q, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 15.59 ns at ss, 0 C (extracted) | met |
-| read_noise_margin: mean − 3 sigma | at least 100 mV | lowest draw 307.6 mV (fs, 70 C) | see the run's report |
-| write_margin: mean − 3 sigma, sweep from Va | at least 100 mV | lowest draw 481.4 mV (ss, 0 C, Vmax 1.08 V) | see the run's report |
-| retention_leakage: ff, 70 C, Vmax 1.32 V | at most 1 nA a bit | 0.625 nA a bit (extracted, development run; 1.77 mV of bitline drift at the end, both words read right) | met |
-| supply_current: 10 MHz reads and writes, CEN low, tt | at most 15 uA | 14.50 uA (CI run of commit 44e8677, averaged after the wake) | met |
+| function_corners: the same at all five corners | 0 bits | 0 bits at every corner (extracted) | met |
+| function_0v6 (stretch): the same at Va 0.6 V, tt | 0 bits | 0 bits (extracted) | met |
+| read_access: clock to Q, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 15.45 ns at ss, 0 C (extracted) | met |
+| read_noise_margin: mean − 3 sigma | at least 100 mV | 302.9 mV (fs, 70 C) | met |
+| write_margin: mean − 3 sigma, sweep from Va | at least 100 mV | 322.8 mV (ss, 0 C, Vmax 1.08 V) | met |
+| retention_leakage: ff, 70 C, Vmax 1.32 V | at most 1 nA a bit | 0.625 nA a bit (extracted; 1.77 mV of bitline drift at the end, both words read right) | met |
+| supply_current: 10 MHz reads and writes, CEN low, tt | at most 15 uA | 14.52 uA (averaged after the wake) | met |
 | startup_vmax_current: Va at 0 V, 10 samples a corner | at most 1 uA | 0.061 uA at tt | met |
 
 The project's own rows:
@@ -81,26 +75,26 @@ The project's own rows:
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | access_reads: bits read wrong, the last read with CEN rising at its hold time, every corner at 0 and 70 C | 0 bits | 0 bits (extracted) | met |
-| write_release: Vmax 1.32 V, sf and ss | at least 0 ns | 2.59 ns at sf (extracted) | met |
-| write_lead: Vmax 1.32 V, sf and ss | at least 0 ns | 1.92 ns at sf (extracted) | met |
+| write_release: Vmax 1.32 V, sf and ss | at least 0 ns | 2.56 ns at sf (extracted) | met |
+| write_lead: Vmax 1.32 V, sf and ss | at least 0 ns | 1.93 ns at sf (extracted) | met |
 | addressing: wrong local wordlines over all 32 addresses, tt | 0 | 0 | met |
-| write_margin_conventional: Va = Vmax = 1.08 V, sf, mean − 3 sigma | at least 100 mV | lowest draw 195.5 mV | see the run's report |
-| wake_time: CEN to VAP within 5% and BUSY's reset released, ss | at most 20 ns | 11.56 ns (development run) | met |
+| write_margin_conventional: Va = Vmax = 1.08 V, sf, mean − 3 sigma | at least 100 mV | 179.9 mV | met |
+| wake_time: CEN to VAP within 5% and BUSY's reset released, ss | at most 20 ns | 11.56 ns | met |
 | sleep_delay: ff and fs | at least 5 ns | 12.77 ns at ff | met |
 | header_off_leakage: ff | at most 2 nA | 1.59 nA | met |
 | wordline_driver_idle: ff | at most 0.8 nA | 0.71 nA | met |
 | wordline_rise: Vmax 1.32 V | at most 1 ns | 1.21 ns at ss | **missed**, pending |
 | output_latch_leakage: ff | at most 1 nA a bit | 0.70 nA | met |
 | assist_off_function: tt | 0 bits | 0 bits (extracted) | met |
-| assist_off_rails: tt | at most 30 mV | 27.84 mV (extracted, CI run of commit 44e8677) | met |
-| assist_off_conventional: Va = Vmax = 1.08 V, sf | 0 bits | 0 bits (extracted, development run) | met |
-| powerup_sequence: Vmax, then Va, then a write and a read of each block | 0 bits | 0 bits in both samples, VAOK released at Va 470 and 479 mV (extracted, development run) | met |
+| assist_off_rails: tt | at most 30 mV | 28.46 mV (extracted) | met |
+| assist_off_conventional: Va = Vmax = 1.08 V, sf | 0 bits | 0 bits (extracted) | met |
+| powerup_sequence: Vmax, then Va, then a write and a read of each block | 0 bits | 0 bits in both samples (extracted) | met |
 | vmc_settle (signoff/cell_block.toml): RD to VMC within 30 mV of Vmax | at most 5 ns | 4.91 ns at ss (extracted) | met |
 | cell_block DRC and LVS | clean | no violation, 828 devices and 40 ports match, 2354.6 um2 | met |
 
 The whole-macro runs start with the cells and rails set and no operating point, and take steps with trtol=1
 (doc/failures.rst, "Whole-macro runs stopped by the solver"). The assist-off rail readout took the first instants, where the selectors' gates are still
-settling, so it now leaves the first period out, and the CI run of commit 44e8677 gave 27.84 mV that way.
+settling, so it leaves the first period out.
 
 ## Use
 
