@@ -18,8 +18,8 @@ EDGE_NS = 0.1
 OPTIONS = "option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12"
 STEP = "1n"
 # The retention run idles 15 us with the clock stopped while the floating bitlines settle (time constant about
-# 6 us at ff, 70 C). Its step cap is 10 ns, not 1 ns: the same 150-cycle deck gave 1.77 mV of drift in 7.7 minutes
-# with the 10 ns cap, where the 1 ns cap had needed 13 minutes for 50 cycles.
+# 6 us at ff, 70 C). Its step cap is 10 ns, not 1 ns: by hand at ff, 70 C, the 150-cycle deck gave 0.6248 nA a bit
+# and 1.77 mV of drift in 7.7 minutes with the 10 ns cap, and 0.6246 nA a bit and 1.77 mV in 16.2 minutes with 1 ns.
 RETENTION_MAX_STEP = "10n"
 POWERUP_STEP = "5n"     # Va stays at 0 V, so nothing switches in the slow Vmax ramp
 PINS = ["CLK", "CEN", "WEN"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(8)] + ["ASSIST_OFF"]
@@ -155,7 +155,7 @@ def activity_deck():
 
 
 # RETENTION GROUPS
-# Each group's current is read from the 0 V meters in its feeds, in nA. The Va headers feed both VMC and the
+# Each group's current is read from the meters in its feeds (see metered_macro), in nA. The Va headers feed both VMC and the
 # wordline supply, so the cells' share is the headers' feed less the metered wordline supply.
 RETENTION_GROUPS = {
     "cells_vmc_na": "@RM_BLOCKS_VA[i] - i(VM_B0_VWL) - i(VM_B1_VWL)",
