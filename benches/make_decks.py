@@ -155,8 +155,8 @@ def activity_deck():
 
 
 # RETENTION GROUPS
-# Each group's current is read from the meters in its feeds (see metered_macro), in nA. The Va headers feed both VMC and the
-# wordline supply, so the cells' share is the headers' feed less the metered wordline supply.
+# Each group's current is read from the meters in its feeds (see metered_macro), in nA. The Va headers feed both
+# VMC and the wordline supply, so the cells' share is the headers' feed less the metered wordline supply.
 RETENTION_GROUPS = {
     "cells_vmc_na": "@RM_BLOCKS_VA[i] - i(VM_B0_VWL) - i(VM_B1_VWL)",
     "wordline_drivers_na": "i(VM_B0_VWL) + i(VM_B1_VWL) + @RM_WORDLINE_VA[i] + @RM_WORDLINE_VMAX[i]",
