@@ -1,10 +1,11 @@
 .subckt wl_driver GWL WLEN LWL VA VWL VMAX VSS
 * ROW SELECT ON VA
-* NSEL only releases the shifter on the falling edge, so the NAND is kept small.
+* NSEL releases the shifter and the wordline on the falling edge. Its pull-down only has to clear XNR
+* ahead of the rise, and WLEN already carries all 16 drivers of the block, so the WLEN side stays small.
 XPA NSEL GWL VA VA sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u $ release edge only
 XPB NSEL WLEN VA VA sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u $ same as XPA
 XNA NSEL WLEN MID VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ select edge only, off stack while idle
-XNB MID GWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as XNA
+XNB MID GWL VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ GWL is early, so width here costs no WLEN load
 
 * SHIFT TO VWL
 * The AND is merged into the pull-down of HIGHB, so WLEN reaches the wordline pMOS gate in one stage. The
@@ -21,4 +22,10 @@ XP2 HIGH HIGHB VWL VMAX sg13_lv_pmos w=0.15u l=0.30u ng=1 as=0.051p ad=0.051p ps
 * halves its drive in the read, when VWL is at Va.
 XPD LWL HIGHB VWL VMAX sg13_lv_pmos w=6.00u l=0.20u ng=1 as=2.040p ad=2.040p ps=12.68u pd=12.68u $ widest that HIGHB still pulls down in time at ss
 XND LWL HIGHB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds an idle row low, narrow to shorten the fight on the rise
+
+* READ RELEASE
+* With VWL at Va the shifter loads are below threshold, so HIGHB would take over 5 ns to turn XPD off. XNU
+* lifts HIGHB towards Va as soon as NSEL rises, and XNR pulls the wordline down against the weakened XPD.
+XNU VWL NSEL HIGHB VSS sg13_lv_nmos w=0.50u l=1.00u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u $ long channel for its lower Vth, no voltage across it while idle
+XNR LWL NSEL VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u $ beats XPD in the read, wider slows the rise
 .ends
