@@ -7,7 +7,7 @@ vtb VA_TB 0 {vdd}
 vok VAOK 0 {vmax}
 
 * WORDLINE SUPPLY
-* RD and WR rise 4 ns ahead of WLEN and fall 4 ns after it, as the control's registers do.
+* RD and WR rise 4 ns ahead of WLEN, as in the control, and fall 4 ns after it, once the wordline is low.
 vrd RD_IN 0 pwl(0 0 1n 0 1.1n {vdd} 14n {vdd} 14.1n 0)
 vwr WR_IN 0 pwl(0 0 16n 0 16.1n {vdd} 29n {vdd} 29.1n 0)
 xbr RD RD_IN VA_TB 0 sg13g2_buf_2
@@ -26,7 +26,7 @@ xbo WLEN_OFF 0 VA_TB 0 sg13g2_buf_2
 
 * DRIVERS
 * x1 is selected and x2 is an idle row of its block. x3 shares GWL in the other block, and is hung on this VWL
-* rather than on a second selector, so that it sees Vmax during the write.
+* rather than on a second selector, so that it sees Vmax during the write and VWL carries one driver extra.
 x1 GWL WLEN LWL VA VWL VMAX 0 wl_driver
 x2 0 WLEN LWL_ROW VA VWL VMAX 0 wl_driver
 x3 GWL WLEN_OFF LWL_BLOCK VA VWL VMAX 0 wl_driver
@@ -45,6 +45,7 @@ x14 0 WLEN LWL14 VA VWL VMAX 0 wl_driver
 x15 0 WLEN LWL15 VA VWL VMAX 0 wl_driver
 x16 0 WLEN LWL16 VA VWL VMAX 0 wl_driver
 x17 0 WLEN LWL17 VA VWL VMAX 0 wl_driver
+x18 0 WLEN LWL18 VA VWL VMAX 0 wl_driver
 
 * IDLE DRIVER
 * x4 is held as in standby, VWL at Va and both inputs low, each supply pin through its own meter.
@@ -72,6 +73,7 @@ c_lwl14 LWL14 0 9.16f
 c_lwl15 LWL15 0 9.16f
 c_lwl16 LWL16 0 9.16f
 c_lwl17 LWL17 0 9.16f
+c_lwl18 LWL18 0 9.16f
 
 .control
 option method=gear reltol=1e-4

@@ -21,11 +21,11 @@ XP2 HIGH HIGHB VWL VMAX sg13_lv_pmos w=0.15u l=0.30u ng=1 as=0.051p ad=0.051p ps
 * The n-well of XPD is on Vmax, which leaks about a twentieth as much with Va across it in standby but
 * halves its drive in the read, when VWL is at Va.
 XPD LWL HIGHB VWL VMAX sg13_lv_pmos w=6.00u l=0.20u ng=1 as=2.040p ad=2.040p ps=12.68u pd=12.68u $ widest that HIGHB still pulls down in time at ss
-XND LWL HIGHB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds an idle row low, narrow to shorten the fight on the rise
+XND LWL HIGHB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ XNR shares the hold, so the rise fights less
 
 * READ RELEASE
 * With VWL at Va the shifter loads are below threshold, so HIGHB would take over 5 ns to turn XPD off. XNU
 * lifts HIGHB towards Va as soon as NSEL rises, and XNR pulls the wordline down against the weakened XPD.
-XNU VWL NSEL HIGHB VSS sg13_lv_nmos w=0.50u l=1.00u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u $ long channel for its lower Vth, no voltage across it while idle
-XNR LWL NSEL VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u $ beats XPD in the read, wider slows the rise
+XNU VWL NSEL HIGHB VSS sg13_lv_nmos w=0.30u l=0.60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long channel for its lower Vth, no voltage across it while idle
+XNR LWL NSEL VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ beats XPD in the read, wider slows the rise
 .ends
