@@ -12,16 +12,21 @@ EDGE_NS = 0.1
 # the rails were fed through 1 ohm. The rails are now the sources' own nodes, a 1 Tohm shunt on every node keeps
 # the inner nodes of the powered-down VAP domain on a DC path, and steps are capped at 1 ns. The shunts draw about
 # 0.7 pA from a node at Va, a few nA over the whole macro, which can only raise the retention figure.
-# The stops that remained came from a Newton iteration that left every node NaN (ngspice's ngdebug names it), at
-# events where many nodes move at once. A truncation-error factor of 1 instead of 7 (trtol) takes steps about half
-# as long there, and the power-up sequence deck that had stopped at 389.6 ns ran to its end.
-OPTIONS = "option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12"
+# The stops that remain come from a Newton iteration that leaves every node NaN, after which no smaller step
+# recovers. They fall where many nodes move at once: the sleep edge, VAOK rising in the power-up sequence, and a
+# clock fall in the pattern at fs and ss. The decks that met them step with a truncation-error factor of 1 instead
+# of 7 (trtol), which takes them through. The access and activity decks never met one and keep the default, which
+# takes about half the timepoints (doc/failures.rst, whole-macro runs stopped by the solver).
+OPTIONS = "option method=gear reltol=1e-4 klu rshunt=1e12"
+STIFF_OPTIONS = OPTIONS + " trtol=1"
 STEP = "1n"
 # The retention run idles 15 us with the clock stopped while the floating bitlines settle (time constant about
 # 6 us at ff, 70 C). Its step cap is 10 ns, not 1 ns: by hand at ff, 70 C, the 150-cycle deck gave 0.6248 nA a bit
 # and 1.77 mV of drift in 7.7 minutes with the 10 ns cap, and 0.6246 nA a bit and 1.77 mV in 16.2 minutes with 1 ns.
 RETENTION_MAX_STEP = "10n"
-POWERUP_STEP = "5n"     # Va stays at 0 V, so nothing switches in the slow Vmax ramp
+# Va stays at 0 V, so nothing switches in the slow Vmax ramp. A 20 ns step cap against the former 5 ns took a ss run
+# from 51 to 26 s and moved vmax_ua from 0.02532 to 0.02513 uA; a 50 ns cap lost the figure.
+POWERUP_STEP = "20n"
 PINS = ["CLK", "CEN", "WEN"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(8)] + ["ASSIST_OFF"]
 
 
@@ -88,9 +93,9 @@ def stimulus_and_macro(operations, assist_off=False, macro=None):
     return lines
 
 
-def initial_state(operations, path="XDUT."):
-    """.ic lines that set every cell to the inverse of the first word written to it (zero elsewhere), and the
-    block rails VMC and VWL and the gated rail VAP to Va.
+def initial_state(operations, path="XDUT.", background=lambda block, row: 0):
+    """.ic lines that set every cell to the inverse of the first word written to it (background elsewhere), and
+    the block rails VMC and VWL and the gated rail VAP to Va.
 
     The runs start from these values with uic. The operating point was slow to find, or not found, once the
     standby switch was in, and a .nodeset left every cell at its metastable point, where ngspice stopped a few ns
@@ -105,7 +110,7 @@ def initial_state(operations, path="XDUT."):
     lines = [f"+ {rails} v({path}VAP)={{vdd}}"]
     for block in range(2):
         for row in range(16):
-            word = first.get(patterns.address(block, row), 0xFF) ^ 0xFF
+            word = first.get(patterns.address(block, row), background(block, row) ^ 0xFF) ^ 0xFF
             for column in range(8):
                 one = (word >> column) & 1
                 cell = f"{path}XB{block}.XC{row}_{column}"
@@ -113,14 +118,14 @@ def initial_state(operations, path="XDUT."):
     return [".ic"] + lines + [""]
 
 
-def readout_deck(title, operations, data_file, assist_off=False, extra=None):
+def readout_deck(title, operations, data_file, assist_off=False, extra=None, options=STIFF_OPTIONS):
     """extra: (file name, vectors) of internal nodes written beside the Q waveforms."""
     stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     extra_file, extra_vectors = extra if extra else (None, "")
     lines = [title, GENERATED] + supplies() + stimulus_and_macro(operations, assist_off)
     lines += initial_state(operations)
-    lines += [".control", OPTIONS, f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
+    lines += [".control", options, f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
               f"tran {STEP} {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data_file} v(CLK) v(VA) {saved}"]
     if extra_file:
@@ -201,10 +206,11 @@ def retention_deck():
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     bitlines = " ".join(f"v(B{block}_{side}{column})" for block in range(2) for side in ("BL", "BLB")
                         for column in range(8))
-    lines = ["retention bench: two writes, standby with the clock stopped, then a wake and both words read",
+    lines = ["retention bench: a checkerboard in every row, standby with the clock stopped, then a wake and two reads",
              GENERATED] + supplies()
-    lines += stimulus_and_macro(operations, macro=metered_macro()) + initial_state(operations, path="")
-    lines += [".control", OPTIONS,
+    lines += stimulus_and_macro(operations, macro=metered_macro())
+    lines += initial_state(operations, path="", background=patterns.retention_background)
+    lines += [".control", STIFF_OPTIONS,
               f"save v(CLK) v(VA) {saved} {bitlines} i(VVA) i(VVMAX) {' '.join(sorted(set(meters.split())))}",
               f"tran {STEP} {stop:g}n 0 {RETENTION_MAX_STEP} uic"]
     lines += [f"meas tran va_avg avg i(VVA) from={start:g}n to={standby_end:g}n",
@@ -232,7 +238,7 @@ def powerup_deck():
               "VVA VA 0 0", "VTB VA_TB 0 0", ""]
     lines += stimulus_and_macro(operations)
     lines += [".control", OPTIONS, "save i(VVMAX) v(XDUT.VAOK)",
-              f"tran {POWERUP_STEP} {stop:g}n uic",
+              f"tran 5n {stop:g}n 0 {POWERUP_STEP} uic",
               f"meas tran vmax_avg avg i(VVMAX) from={stop - 200:g}n to={stop:g}n",
               f"meas tran vaok find v(XDUT.VAOK) at={stop:g}n",
               "let vmax_ua = abs(vmax_avg) * 1e6",
@@ -257,7 +263,7 @@ def powerup_sequence_deck():
     lines += stimulus_and_macro(operations)
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     # Va at which the detector releases VAOK, printed beside the count: it moves with each mismatch sample.
-    lines += [".control", OPTIONS, f"save v(CLK) v(VA) v(VMAX) v(XDUT.VAOK) {saved}",
+    lines += [".control", STIFF_OPTIONS, f"save v(CLK) v(VA) v(VMAX) v(XDUT.VAOK) {saved}",
               f"tran {STEP} {stop:g}n uic",
               "let vaok_half = v(VMAX)[length(v(VMAX)) - 1] / 2",
               "meas tran vaok_va find v(VA) when v(XDUT.VAOK)=$&vaok_half rise=1",
@@ -307,7 +313,8 @@ DECKS = {
         extra=("rails.txt", "v(XDUT.B0_VMC) v(XDUT.B1_VMC) v(XDUT.B0_VWL) v(XDUT.B1_VWL)")),
     "access.sp": lambda: readout_deck(
         "access bench: reads that turn every Q bit over", patterns.access_operations(), "access.txt",
-        extra=("release.txt", "v(XDUT.B1_LWL15) v(XDUT.PCHB1) v(XDUT.WE1) v(XDUT.B1_BL1) v(XDUT.B1_VWL)")),
+        extra=("release.txt", "v(XDUT.B1_LWL15) v(XDUT.PCHB1) v(XDUT.WE1) v(XDUT.B1_BL1) v(XDUT.B1_VWL) "
+                              "v(XDUT.B1_VMC) v(VMAX)"), options=OPTIONS),
     "addressing.sp": addressing_deck,
     "activity.sp": activity_deck,
     "retention.sp": retention_deck,

@@ -47,6 +47,7 @@ def pattern_operations():
 
 
 FAR_WRITE_INDEX = 2     # the write to the far word in access_operations, whose end the access bench checks
+FAR_READ_INDEX = 4      # the first read of the far word, whose end the access bench checks
 
 
 def access_operations():
@@ -83,11 +84,19 @@ STANDBY_CYCLES = 150    # clock stopped in standby until every bitline has settl
 def retention_operations():
     """Two writes, an edge that captures CEN high, the clock stopped in standby, then a wake and both words read.
 
-    A "stop" cycle holds CEN high and has no clock edge.
+    The two writes complete the checkerboard that the deck stores in every other row (retention_background), so
+    that every column holds both values and each floating bitline keeps access leakage flowing both ways. A "stop"
+    cycle holds CEN high and has no clock edge.
     """
     near, far = address(0, FIRST_ROW), address(1, LAST_ROW)
-    return ([("idle",), ("write", near, 0x55), ("write", far, 0xAA), ("idle",)] + [("stop",)] * STANDBY_CYCLES
-            + [("read", near, 0x55), ("read", far, 0xAA)])
+    near_word, far_word = checkerboard(FIRST_ROW), checkerboard(LAST_ROW)
+    return ([("idle",), ("write", near, near_word), ("write", far, far_word), ("idle",)]
+            + [("stop",)] * STANDBY_CYCLES + [("read", near, near_word), ("read", far, far_word)])
+
+
+def retention_background(block, row):
+    """The word that the retention run stores in a row it does not write."""
+    return checkerboard(row)
 
 
 def standby_end_ns(operations):

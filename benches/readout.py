@@ -13,12 +13,13 @@ LOW_SHARE = 0.2      # a zero reads below 20% of Va
 COLUMNS = ["time", "v(clk)", "v(va)"] + [f"v(q{bit})" for bit in range(8)]
 WORDLINE_COLUMNS = ["time", "v(clk)", "v(va)"] + [f"v(lwl{index})" for index in range(32)]
 RELEASE_COLUMNS = ["time", "v(va)", "v(xdut.b1_lwl15)", "v(xdut.pchb1)", "v(xdut.we1)", "v(xdut.b1_bl1)",
-                   "v(xdut.b1_vwl)"]
+                   "v(xdut.b1_vwl)", "v(xdut.b1_vmc)", "v(vmax)"]
 RAIL_COLUMNS = ["time", "v(va)", "v(xdut.b0_vmc)", "v(xdut.b1_vmc)", "v(xdut.b0_vwl)", "v(xdut.b1_vwl)"]
 BITLINE_COLUMNS = ["time", "v(va)"] + [f"v(b{block}_{side}{column})" for block in range(2) for side in ("bl", "blb")
                                         for column in range(8)]
 DRIFT_WINDOW_NS = 200.0  # the window over which the retention figures are averaged
 RELEASE_LEVEL_V = 0.1    # the local wordline must be below this before the bitlines are let go
+VMC_DROP_V = 0.03        # VMC has left Vmax once it is this far below it
 
 
 class ReadoutError(Exception):
@@ -157,6 +158,29 @@ def write_release_ns(waves, edge_ns):
     return (min(precharge, write_off) - fallen) * 1e9
 
 
+def read_release_ns(waves, edge_ns):
+    """Time from the local wordline falling below 0.1 V to the earlier of VMC leaving Vmax and precharge on.
+
+    Taken on the read whose clock rises at edge_ns. VMC has left Vmax once it is 30 mV below it after having
+    come within 30 mV. Negative means the read cell saw the conventional read condition with its word open.
+    """
+    time = waves["time"]
+    start = edge_ns * 1e-9
+    risen = crossing_s(waves, "v(xdut.b1_lwl15)", start, None, rising=True)
+    if risen is None:
+        raise ReadoutError(f"the local wordline never rose after {edge_ns:g} ns")
+    fallen = first_crossing_s(time, waves["v(xdut.b1_lwl15)"], RELEASE_LEVEL_V, risen, rising=False)
+    threshold = waves["v(vmax)"] - VMC_DROP_V
+    boosted = first_crossing_s(time, waves["v(xdut.b1_vmc)"], threshold, start, rising=True)
+    if boosted is None:
+        raise ReadoutError(f"VMC never reached Vmax in the read at {edge_ns:g} ns")
+    left = first_crossing_s(time, waves["v(xdut.b1_vmc)"], threshold, boosted, rising=False)
+    precharge = crossing_s(waves, "v(xdut.pchb1)", start + 1e-9, None, rising=False)
+    if None in (fallen, left, precharge):
+        raise ReadoutError(f"the read at {edge_ns:g} ns did not end")
+    return (min(left, precharge) - fallen) * 1e9
+
+
 def write_lead_ns(waves, edge_ns):
     """Time from the driven bitline falling below 0.1 V to the local wordline passing half of VWL.
 
@@ -261,6 +285,8 @@ def main(argv):
             edge = patterns.clock_edges(patterns.access_operations())[patterns.FAR_WRITE_INDEX]
             print(f"write_release_ns = {write_release_ns(release, edge):.4f}")
             print(f"write_lead_ns = {write_lead_ns(release, edge):.4f}")
+            edge = patterns.clock_edges(patterns.access_operations())[patterns.FAR_READ_INDEX]
+            print(f"read_release_ns = {read_release_ns(release, edge):.4f}")
     except ReadoutError as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1

@@ -275,3 +275,35 @@ def test_retention_sequence_reads_both_written_words():
     reads = [operation for operation in operations if operation[0] == "read"]
     assert len(reads) == 2 and all(writes[where] == data for _, where, data in reads)
     assert patterns.standby_end_ns(operations) == patterns.START_NS + (4 + patterns.STANDBY_CYCLES) * patterns.PERIOD_NS
+
+
+def read_release_waves(wordline_fall_ns, vmc_drop_ns, precharge_ns, edge_ns=450.0, vmax=1.08):
+    """A read at edge_ns: VMC at Vmax from +2 ns until vmc_drop_ns, then back at Va, the wordline at Va from +6 ns
+    to its fall, PCHB high from +0.5 ns until precharge_ns."""
+    time = numpy.arange(0.0, (edge_ns + 60.0) * 1e-9, 0.02e-9)
+    after = lambda ns: time >= (edge_ns + ns) * 1e-9
+    vmc = numpy.where(after(2.0) & ~after(vmc_drop_ns), vmax, VA)
+    waves = release_waves(wordline_fall_ns, precharge_ns, precharge_ns, edge_ns)
+    waves["v(xdut.b1_lwl15)"] = numpy.where(after(6.0) & ~after(wordline_fall_ns), VA, 0.0)
+    waves.update({"v(xdut.b1_vmc)": vmc, "v(vmax)": numpy.full_like(time, vmax)})
+    return waves
+
+
+def test_read_release_known_margin():
+    assert readout.read_release_ns(read_release_waves(12.0, 14.0, 15.0), 450.0) == pytest.approx(2.0, abs=0.05)
+
+
+def test_read_release_takes_earlier_release_in_either_order():
+    assert readout.read_release_ns(read_release_waves(12.0, 13.0, 16.0), 450.0) == pytest.approx(1.0, abs=0.05)
+    assert readout.read_release_ns(read_release_waves(12.0, 16.0, 13.0), 450.0) == pytest.approx(1.0, abs=0.05)
+
+
+def test_read_release_negative_when_assist_ends_first():
+    assert readout.read_release_ns(read_release_waves(20.0, 13.0, 21.0), 450.0) == pytest.approx(-7.0, abs=0.05)
+
+
+def test_read_release_fails_when_vmc_never_boosted():
+    waves = read_release_waves(12.0, 14.0, 15.0)
+    waves["v(xdut.b1_vmc)"][:] = VA
+    with pytest.raises(readout.ReadoutError, match="never reached Vmax"):
+        readout.read_release_ns(waves, 450.0)
