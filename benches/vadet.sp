@@ -24,7 +24,9 @@ c_vmc1 VMC1 0 124f
 c_vwl1 VWL1 0 40f
 
 .control
-option method=gear reltol=1e-4
+* trtol=1 keeps the step short through the latch flips, where the MIM plate resistors otherwise stop some samples
+* with "time step too small".
+option method=gear reltol=1e-4 trtol=1
 save v(va) v(vmax) v(vaok) v(vmc0) v(vwl0) v(vmc1) v(vwl1) i(vvmax) i(vmeas_va) i(vmeas_vmax)
 tran 5n 8.5u
 

@@ -22,7 +22,8 @@ XNSET HIGH VA VSS VSS sg13_lv_nmos w=0.60u l=0.30u ng=1 as=0.204p ad=0.204p ps=1
 * VA-LOW SENSE
 * A pMOS from Vmax gated by Va cannot be turned off while Vmax - Va exceeds its threshold, so the sense pMOS
 * hangs from a diode, and both are drawn long. With Va up they leak a few nA from VMAX at ff.
-XPD DROP DROP VMAX VMAX sg13_lv_pmos w=0.15u l=10.00u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a second diode leaves the sense too weak at ss 0 C, Vmax 1.08 V
+XPD1 DTOP DROP VMAX VMAX sg13_lv_pmos w=0.15u l=10.00u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one diode of 20 um in two parts; a second diode drop leaves the sense too weak at ss 0 C, Vmax 1.08 V
+XPD2 DROP DROP DTOP VMAX sg13_lv_pmos w=0.15u l=10.00u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as XPD1
 XPS1 SPLIT VA DROP VMAX sg13_lv_pmos w=0.15u l=10.00u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ two in series, 20 um in all
 XPS2 SENSE VA SPLIT VMAX sg13_lv_pmos w=0.15u l=10.00u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNS SENSE VA VSS VSS sg13_lv_nmos w=0.15u l=0.18u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sets the release point against XPS1 and XPS2
