@@ -3,6 +3,7 @@ output latch and assist-off register function and hold leakage
 * SUPPLIES
 vva VA 0 {vdd}
 vtb VA_TB 0 {vdd}
+vtbmax VMAX_TB 0 {vmax}
 * The mux drivers sit on a bench copy of VAP, which is off while the latch holds, so M floats as in standby.
 vtbap VAP_TB 0 pwl(0 {vdd} 20n {vdd} 22n 0 128n 0 130n {vdd} 150n {vdd} 152n 0)
 
@@ -50,7 +51,8 @@ xbcen CEN CEN_IN VA_TB 0 sg13g2_buf_2
 xbao AO AO_IN VA_TB 0 sg13g2_buf_2
 
 * REGISTER
-xaor CLK CEN AO AOR VA_AOR 0 assist_off_register
+xbok VAOK VMAX_TB VMAX_TB 0 sg13g2_buf_2
+xaor CLK CEN AO VAOK AOR VA_AOR 0 assist_off_register
 vmeas_aor VA VA_AOR 0
 * The control's AOR input, one inverter on VAP.
 xaorl AORB AOR VA_TB 0 sg13g2_inv_1

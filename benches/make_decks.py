@@ -298,6 +298,94 @@ def addressing_deck():
     return "\n".join(lines) + "\n"
 
 
+# VA RAMP
+# Vmax comes up with Va at 0 V, then Va ramps with CEN high and the clock stopped. The window closes once VAOK and
+# the selectors have settled; CEN then falls and two edges capture it low with ASSIST_OFF high.
+RAMP_VMAX_NS = (0.0, 200.0)
+RAMP_VA_NS = (250.0, 450.0)
+RAMP_WINDOW_END_NS = 480.0
+RAMP_CLOCK_NS = (500.0, 540.0)
+RAMP_STOP_NS = 580.0
+RAMP_MAX_STEP = "1n"
+WORDLINE_SUPPLY_LOAD_FF = 40.0      # the sixteen drivers' supply and the VWL wire
+
+
+def ramp_deck():
+    """Standby switch, clamps, control, decoder, detector and both selectors on their rail loads, without the array
+    or the wordline drivers."""
+    from cells import tile
+
+    first, last = RAMP_VA_NS
+    va = f"pwl(0 0 {first:g}n 0 {last:g}n {{vdd}})"
+    lines = ["va ramp bench: rails and clamps while Va comes up under Vmax, then the assist-off register's first edges",
+             GENERATED, "* SUPPLIES",
+             f"VVMAX VMAX 0 pwl(0 0 {RAMP_VMAX_NS[0]:g}n 0 {RAMP_VMAX_NS[1]:g}n {{vmax}})",
+             f"VVA VA 0 {va}", f"VTB VA_TB 0 {va}", "", "* STIMULUS"]
+    clock = " ".join(f"{edge:g}n 0 {edge + EDGE_NS:g}n {{vdd}} {edge + 20:g}n {{vdd}} {edge + 20 + EDGE_NS:g}n 0"
+                     for edge in RAMP_CLOCK_NS)
+    stimulus = {"CLK": f"pwl(0 0 {clock})",
+                "CEN": f"pwl(0 {{vdd}} {RAMP_WINDOW_END_NS:g}n {{vdd}} {RAMP_WINDOW_END_NS + EDGE_NS:g}n 0)",
+                "WEN": "{vdd}", "ASSIST_OFF": "{vdd}"}
+    for pin in PINS:
+        lines.append(f"VS_{pin} S_{pin} 0 {stimulus.get(pin, '0')}")
+        lines.append(f"XB_{pin} {pin} S_{pin} VA_TB 0 sg13g2_buf_2")
+    lines += ["", "* CONTROL, DECODE AND STANDBY"] + tile.control_and_decode("0")
+    for name in tile.sense_outputs().split():
+        lines.append(f"R{name} {name} 0 1k")
+    for row in range(tile.ROWS):
+        lines.append(f"CGWL{row} GWL{row} 0 {tile.femto(tile.GLOBAL_WORDLINE_UM)}")
+    lines += ["", "* SELECTORS"]
+    for block in range(tile.BLOCKS):
+        lines.append(f"XSEL{block} RD{block} WR{block} VAOK VA VMAX VMC{block} VWL{block} 0 supply_selector")
+        lines.append(f"CVMC{block} VMC{block} 0 {tile.VMC_LOAD_FF:.1f}f")
+        lines.append(f"CVWL{block} VWL{block} 0 {WORDLINE_SUPPLY_LOAD_FF:.1f}f")
+
+    rails = [f"{rail}{block}" for rail in ("VMC", "VWL") for block in range(tile.BLOCKS)]
+    requests = [f"{kind}{block}" for kind in ("RD", "WR") for block in range(tile.BLOCKS)]
+    enables = [f"WLEN{block}" for block in range(tile.BLOCKS)]
+    wordlines = [f"GWL{row}" for row in range(tile.ROWS)]
+    saved = " ".join(f"v({node})" for node in ["VA", "VMAX", "VAOK", "SLEEP", "AOR"] + rails + requests + enables
+                     + wordlines)
+    window = f"from={first:g}n to={RAMP_WINDOW_END_NS:g}n"
+    lines += ["", ".control", OPTIONS, f"save {saved}", f"tran 0.1n {RAMP_STOP_NS:g}n 0 {RAMP_MAX_STEP} uic",
+              "", "* rails above Va"]
+    for rail in rails:
+        lines += [f"let above_{rail} = v({rail}) - v(VA)", f"meas tran above_{rail}_max max above_{rail} {window}"]
+    lines += _largest("excursion_mv", [f"above_{rail}_max" for rail in rails])
+    groups = {"request_mv": requests, "wordline_enable_mv": enables, "global_wordline_mv": wordlines}
+    for figure, nodes in groups.items():
+        lines += ["", f"* {figure.replace('_mv', '').replace('_', ' ')} through the ramp"]
+        for node in nodes:
+            lines.append(f"meas tran {node}_max max v({node}) {window}")
+        lines += _largest(figure, [f"{node}_max" for node in nodes])
+    lines += ["", "* SLEEP once VAOK is up",
+              "let vaok_half = v(VMAX)[length(v(VMAX)) - 1] / 2",
+              "meas tran t_vaok when v(VAOK)=$&vaok_half rise=1",
+              "meas tran va_at_vaok find v(VA) at=$&t_vaok",
+              "meas tran sleep_at_vaok find v(SLEEP) at=$&t_vaok",
+              f"meas tran sleep_low min v(SLEEP) from=$&t_vaok to={RAMP_WINDOW_END_NS:g}n",
+              "let vaok_va_mv = va_at_vaok * 1e3",
+              "let sleep_at_vaok_mv = sleep_at_vaok * 1e3",
+              "let sleep_min_mv = sleep_low * 1e3",
+              "", "* assist-off register after edges that capture CEN low",
+              f"meas tran aor_high max v(AOR) from={RAMP_CLOCK_NS[0]:g}n to={RAMP_STOP_NS:g}n",
+              "let aor_mv = aor_high * 1e3",
+              "let aor_cleared = aor_high lt (v(VA)[length(v(VA)) - 1] / 2)"]
+    for figure in ["excursion_mv", "request_mv", "wordline_enable_mv", "global_wordline_mv", "vaok_va_mv",
+                   "sleep_at_vaok_mv", "sleep_min_mv", "aor_mv", "aor_cleared"]:
+        lines.append(f'echo "{figure} = $&{figure}"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _largest(figure, names):
+    """let lines that set figure to the largest of several scalars, in mV."""
+    lines = [f"let {figure} = {names[0]}"]
+    for name in names[1:]:
+        lines.append(f"let {figure} = ({figure} gt {name}) * {figure} + ({figure} le {name}) * {name}")
+    return lines + [f"let {figure} = {figure} * 1e3"]
+
+
 DECKS = {
     "pattern.sp": lambda: readout_deck("pattern bench: checkerboard and inverse, first and last rows, both blocks",
                                        patterns.pattern_operations(), "pattern.txt"),
@@ -313,6 +401,7 @@ DECKS = {
     "retention.sp": retention_deck,
     "powerup.sp": powerup_deck,
     "powerup_sequence.sp": powerup_sequence_deck,
+    "va_ramp.sp": ramp_deck,
 }
 
 

@@ -9,12 +9,18 @@ vtb VA_TB 0 {vdd}
 vtbmax VMAX_TB 0 {vmax}
 
 * INPUTS
-* Wake at 20 ns and sleep at 80 ns with BUSY low. Wake again at 400 ns, BUSY rises at 440 ns, CEN rises
-* at 442 ns while BUSY is still high, and BUSY falls at 460 ns.
+* Wake at 20 ns and sleep at 80 ns with BUSY low. The control is clocked once, the published wake time after
+* CEN falls, and must start its access. Wake again at 400 ns, BUSY rises at 440 ns, CEN rises at 442 ns while
+* BUSY is still high, and BUSY falls at 460 ns. The clock's buffer rises about 0.5 ns later than CEN's falls at ss,
+* so its source leads by that much.
+.param wake_published_ns=17
+.csparam wake_published_ns={wake_published_ns}
+vclk CLK_IN 0 pwl(0 0 {(19.5+wake_published_ns)*1e-9} 0 {(19.6+wake_published_ns)*1e-9} {vdd} {(29.5+wake_published_ns)*1e-9} {vdd} {(29.6+wake_published_ns)*1e-9} 0)
 vcen CEN_IN 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 80n 0 80.1n {vdd} 400n {vdd} 400.1n 0 442n 0 442.1n {vdd})
 vbusy BUSY_IN 0 pwl(0 0 440n 0 440.1n {vdd} 460n {vdd} 460.1n 0)
 xbc CEN CEN_IN VA_TB 0 sg13g2_buf_2
 xbb BUSY BUSY_IN VA_TB 0 sg13g2_buf_2
+xbclk CLK CLK_IN VA_TB 0 sg13g2_buf_2
 xbok VAOK VMAX_TB VMAX_TB 0 sg13g2_buf_2
 xblow VAOK_LOW 0 VMAX_TB 0 sg13g2_buf_2
 xbz ZERO 0 VA_TB 0 sg13g2_buf_2
@@ -42,7 +48,7 @@ c_sleep_pinned SLEEP_PINNED 0 40f
 
 * CONTROL ON VAP
 * Its own BUSY output is left on a spare net, and the switch sees the bench BUSY.
-xctl ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO
+xctl CLK CEN ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO
 + S0_0 S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7
 + M0 M1 M2 M3 M4 M5 M6 M7 LAT RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1
 + WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 BUSY_CTL AWAKE VAP 0 control
@@ -95,22 +101,41 @@ c_vap VAP 0 100f $ VAP mesh across the periphery
 * x1's header gate at Vmax. These are guesses only; the operating point is still solved in full. ngspice did
 * not take {vdd} here (the ss run failed as before), so the guesses are plain numbers: Va 0.7 V and Vmax 1.2 V.
 .nodeset v(vap)=0 v(vap_held)=0 v(sleep)=0.7 v(x1.hgate)=1.2
+* With the plate's discharge cut by VAOK, the ss and sf operating points failed again until the plates and the
+* nodes under them were guessed too.
+.nodeset v(x1.delay)=0.7 v(x2.delay)=0.7 v(x3.delay)=0.7 v(x1.dkn)=0 v(x2.dkn)=0 v(x3.dkn)=0
 
 .control
-option method=gear reltol=1e-4 rshunt=1e12
-save v(cen) v(busy) v(va) v(vmax) v(vap) v(sleep) v(awake) v(x2.hgate) v(sleep_held) v(awake_held) i(vmeas_va) i(vmeas_vmax) i(vmeas_vap) i(vmeas_header)
-tran 0.2n 2500n
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12
+save v(cen) v(clk) v(busy) v(busy_ctl) v(xctl.busyrb) v(va) v(vmax) v(vap) v(sleep) v(awake) v(x2.hgate) v(sleep_held) v(awake_held) i(vmeas_va) i(vmeas_vmax) i(vmeas_vap) i(vmeas_header)
+* Steps are capped at 2 ns. A 0.2 ns cap cost three times the run for the same figures, and caps of 5 and 10 ns
+* stopped on "time step too small" at the VA node just after the wake.
+tran 0.2n 2500n 0 2n
 let va_now = v(va)[0]
 let va_half = va_now / 2
 let vap_near = 0.95 * va_now
 
 * wake
+* It ends once VAP is within 5% of Va and the nine flip-flops reset by BUSYRB would take a clock. Their recovery,
+* RESET_B past half of Va to CLK past half of Va, was measured on sg13g2_dfrbpq_1 at ss, 0 C, Va 0.7 V, with
+* RESET_B from an and2_1 loaded by nine of them: a clock 2.45 ns after RESET_B was taken cleanly, 2.40 ns only
+* just, and 2.37 ns not at all.
+let recovery_ns = 2.45
 meas tran t_wake_cen when v(cen)=$&va_half fall=1
 meas tran t_wake_vap when v(vap)=$&vap_near rise=1 td=20n
 meas tran t_wake_awake when v(awake)=$&va_half rise=1
+meas tran t_wake_reset when v(xctl.busyrb)=$&va_half rise=1
 let wake_vap_ns = (t_wake_vap - t_wake_cen) * 1e9
 let wake_awake_ns = (t_wake_awake - t_wake_cen) * 1e9
-let wake_ns = max(wake_vap_ns, wake_awake_ns)
+let wake_reset_ns = (t_wake_reset - t_wake_cen) * 1e9 + recovery_ns
+let wake_ns = max(wake_vap_ns, wake_reset_ns)
+let wake_slack_ns = wake_published_ns - wake_ns
+
+* access clocked the published wake time after CEN falls
+meas tran t_clock when v(clk)=$&va_half rise=1
+meas tran busy_high max v(busy_ctl) from=$&t_clock to=80n
+let clock_after_cen_ns = (t_clock - t_wake_cen) * 1e9
+let busy_started = busy_high gt va_half
 meas tran vap_at_awake find v(vap) when v(awake)=$&va_half rise=1
 let awake_gap_mv = (va_now - vap_at_awake) * 1e3
 
@@ -131,6 +156,9 @@ let sleep_early_mv = sleep_busy_max * 1e3
 let sleep_delay_ns = min(sleep_idle_ns, sleep_busy_ns)
 
 * settled standby
+* The gated domain's inner nodes leak off below threshold, so the Vmax current falls roughly as 1/t after the sleep
+* (1.01 nA at 800 to 1000 ns, 0.19 nA at 2300 to 2500 ns, ss). The window stays where it was, so the figure
+* compares with earlier runs; the stretch before it costs little at the 2 ns cap.
 meas tran i_hdr avg i(vmeas_header) from=2300n to=2500n
 meas tran i_va avg i(vmeas_va) from=2300n to=2500n
 meas tran i_vmax avg i(vmeas_vmax) from=2300n to=2500n
@@ -149,7 +177,12 @@ let held_awake_mv = held_awake_max * 1e3
 
 echo "wake_vap_ns = $&wake_vap_ns"
 echo "wake_awake_ns = $&wake_awake_ns"
+echo "wake_reset_ns = $&wake_reset_ns"
 echo "wake_ns = $&wake_ns"
+echo "wake_published_ns = $&wake_published_ns"
+echo "wake_slack_ns = $&wake_slack_ns"
+echo "clock_after_cen_ns = $&clock_after_cen_ns"
+echo "busy_started = $&busy_started"
 echo "awake_gap_mv = $&awake_gap_mv"
 echo "sleep_idle_ns = $&sleep_idle_ns"
 echo "sleep_busy_ns = $&sleep_busy_ns"

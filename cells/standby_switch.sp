@@ -1,10 +1,14 @@
 .subckt standby_switch CEN BUSY VAOK VA VMAX VAP SLEEP AWAKE VSS
+* The pMOS that conduct in standby have their n-wells on Va. With the wells on Vmax, a Va ramp under a Vmax that
+* was already up left them in deep reverse bias, and SLEEP reached only 0.19 V when VAOK rose at Va 0.48 V.
+* The pMOS that are off in standby keep their wells on Vmax, which cuts their leakage.
+
 * BUSY CLAMP
 * BUSY floats with VAP off, so it is held low while SLEEP is high.
 XNCB BUSY SLEEP VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ only sinks the leakage of the VAP driver
 
 * SLEEP REQUEST
-XPBI BUSYB BUSY VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ n-well on Vmax, off a tenth as much
+XPBI BUSYB BUSY VA VA sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ on in standby
 XNBI BUSYB BUSY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ off in standby, kept narrow
 XPRC REQB CEN VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ starts the wake edge
 XPRB REQB BUSYB VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as XPRC
@@ -14,11 +18,13 @@ XNRB RSTK BUSYB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * SLEEP DELAY
 * The long pMOS charges a MIM plate slowly and the nMOS empties it at once, so only the sleep edge is delayed.
 XPDL DELAY REQB VA VA sg13_lv_pmos w=0.15u l=1.50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sets the delay, at least 5 ns at ff 70 C
-XNDL DELAY REQB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ empties the plate within a nanosecond at ss
+XNDL DELAY REQB DKN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ empties the plate within a nanosecond at ss
 XCDL DELAY VSS cap_cmim w=4u l=4u $ about 24 fF
 * VAOK low holds the plate charged, so the delay has already ended when Va comes up with CEN high, and the domain
-* does not wake for one delay while Va is still below the logic's working range.
-XPDV DELAY VAOK VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate at Vmax once Va is up, so off deep
+* does not wake for one delay while Va is still below the logic's working range. XNDV cuts the discharge meanwhile,
+* because below about 0.45 V BUSY floats and REQB sat near mid-rail, and XNDL then won against XPDV.
+XPDV DELAY VAOK VA VA sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate at Vmax once Va is up, so off deep
+XNDV DKN VAOK VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ gate at Vmax, so XNDL keeps its speed
 XPDT TIMEB DELAY VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off in standby
 XNDT TIMEB DELAY VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ balances XPDT
 
@@ -26,15 +32,15 @@ XNDT TIMEB DELAY VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p p
 * CEN low clears SLEEP at once without waiting for the plate, and VAOK low forces it high while Va comes up.
 XPCI CENB CEN VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ wake path
 XNCI CENB CEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ wake path, off in standby
-XPSO SLEEPN VAOK VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ VAOK override
-XPSC SLEEPN CENB SKP VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sleep edge, series pair
-XPSA SKP TIMEB VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sleep edge, series pair
+XPSO SLEEPN VAOK VA VA sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ VAOK override
+XPSC SLEEPN CENB SKP VA sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sleep edge, series pair
+XPSA SKP TIMEB VA VA sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sleep edge, series pair
 XNSO SLEEPN VAOK SKN VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ wake edge
 XNSC SKN CENB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ wake edge from CEN
 XNSA SKN TIMEB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds SLEEP low until the delay ends
 XPSB SLEEPB SLEEPN VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ wake edge
 XNSB SLEEPB SLEEPN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off while awake
-XPSS SLEEP SLEEPB VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sleep edge into the clamps
+XPSS SLEEP SLEEPB VA VA sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sleep edge into the clamps
 XNSS SLEEP SLEEPB VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ releases about 40 fF of clamp gates within a nanosecond at ss
 
 * HEADER GATE
@@ -72,21 +78,21 @@ XPEA ENA SLEEP VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=
 XPEB ENABLE AWAKE ENA VA sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as XPEA
 XNEA ENABLE SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate load
 XNEB ENABLE AWAKE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNEA
-XPEI ENABLEB ENABLE VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter
+XPEI ENABLEB ENABLE VA VA sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ inverter
 XNEI ENABLEB ENABLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ inverter
 
 * AWAKE LATCH
 * Set by POWER while enabled, cleared by SLEEP.
-XPRA SETN POWER VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND of POWER and ENABLE
-XPRE SETN ENABLE VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same NAND
+XPRA SETN POWER VA VA sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND of POWER and ENABLE
+XPRE SETN ENABLE VA VA sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same NAND
 XNRA SETN POWER SNK VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same NAND
 XNRE SNK ENABLE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same NAND
 XPQS AWAKE SETN VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the reset gate of BUSY
 XPQB AWAKE AWAKEN VA VMAX sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as XPQS
 XNQS AWAKE SETN QK VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds AWAKE low in standby
 XNQB QK AWAKEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNQS
-XPNS AWAKEN SLEEPB VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clears the latch
-XPNQ AWAKEN AWAKE VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XPNS
+XPNS AWAKEN SLEEPB VA VA sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clears the latch
+XPNQ AWAKEN AWAKE VA VA sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XPNS
 XNNS AWAKEN SLEEPB NK VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off in standby
 XNNQ NK AWAKE VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNNS
 .ends

@@ -89,7 +89,7 @@ def control_and_decode(ground, feeds=FEEDS):
              "* STANDBY",
              f"XSTB CEN BUSY VAOK {feeds['switch_va']} {feeds['switch_vmax']} {feeds['switch_vap']} SLEEP AWAKE {ground}"
              " standby_switch",
-             f"XAOR CLK CEN ASSIST_OFF AOR {feeds['always_on']} {ground} assist_off_register",
+             f"XAOR CLK CEN ASSIST_OFF VAOK AOR {feeds['always_on']} {ground} assist_off_register",
              f"XOUT {bus('M', 8)} LAT {bus('Q', 8)} {feeds['always_on']} {ground} output_latch"]
     for block in range(BLOCKS):
         lines.append(f"XPG{block} PCHC{block} SLEEP PCHB{block} {feeds['always_on']} {ground} precharge_gate")
