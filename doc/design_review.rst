@@ -176,3 +176,71 @@ numbered 11 to 18 in the plan's review.
      - medium
      - RD and WR of each block come from their own registers on CLK
      - read_access
+
+Third review
+------------
+
+The third review read the landed macro with its drawn core and gated periphery. Findings 19 and 20 belong to the
+fail-bit model, which is not built yet, so their cover is listed in signoff/pending under ``model``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The level shifters stop near Va 0.5 V, far above the cells' assisted limit, so the periphery sets the
+       assisted minimum
+     - high
+     - The model counts each mode's periphery limit beside its cells (not built yet)
+     - not built yet: the model bench's periphery search, assist_off_vmin_gap (signoff/pending)
+   * - 20
+     - A margin deck with the n-well at Va overstates the low-Va conventional read
+     - high
+     - The model's decks hold the n-well at Vmax in both modes (not built yet)
+     - not built yet: the model bench and a deck-writer test (signoff/pending)
+   * - 21
+     - CI took 108 minutes and 694 CPU minutes on 8 cores
+     - high
+     - The cost was measured bench by bench and cut at its causes, keeping every row, corner, sample and fault
+     - the per-bench CPU table in doc/measurements.rst and the CI figures in the README
+   * - 22
+     - The wake ended at AWAKE, but BUSY's reset reaches the flip-flops later through an and2, so a clock at CEN
+       plus the published wake was dropped
+     - medium
+     - The wake ends at BUSYRB past half of Va plus the flip-flops' reset recovery (2.45 ns, measured at ss), and
+       the published wake time is 17 ns
+     - wake_time; wake_clock_taken (the control clocked 17 ns after CEN falls must start its access, ss, 0 C)
+   * - 23
+     - va_detect never re-armed, so a second Va ramp under Vmax had no protection
+     - high
+     - A Va-low sense resets the detector's latch while Va is absent, releasing between 0 and 0.3 V
+     - va_detect_rearm and va_detect_rearm_hold, 10 samples at every corner on the vadet bench
+   * - 24
+     - SLEEP was not forced high while Va came up, and the selectors drove VMC towards Vmax
+     - medium
+     - The standby switch's pMOS that conduct in standby have their n-wells on Va, and VAOK cuts the sleep-delay
+       discharge. The selectors' shifters still come up set and drive VMC and VWL to Vmax when VAOK rises, which
+       needs a selector or detector change (open)
+     - ramp_rail_excursion on the va_ramp bench, 2 samples at every corner (missed, in signoff/pending)
+   * - 25
+     - The ASSIST_OFF register had no power-on state
+     - medium
+     - The register clears to assisted mode while VAOK is low
+     - assist_off_power_on on the va_ramp bench, 2 samples at every corner
+   * - 26
+     - The wordline-driver bench fed VWL from a source through 200 ohm
+     - medium
+     - VWL comes from a supply_selector in the bench
+     - wordline_rise, rerun as its fourth attempt (missed, out_of_reach, in signoff/pending)
+   * - 27
+     - The read wordline stayed open about 7 ns after VMC and precharge had let go
+     - high
+     - NSEL-gated release devices in the wordline driver make the read fall faster than the write fall, so the
+       chain's end now follows the closed wordline
+     - read_release on the access bench at every corner, 0 and 70 C; the read and write falls printed by the
+       wldrv bench

@@ -58,6 +58,31 @@ Whole-macro runs stopped by the solver
       Va 0.6 V (0 bits wrong), the assist-off pattern at sf, Va = Vmax = 1.08 V (0 bits wrong) and both power-up
       sequence samples (0 bits wrong). The pattern at tt, ff and sf still read no bit wrong. A pattern run now
       takes 25 to 35 minutes with six to eight runs sharing the machine.
+   11. The start of every uic run was examined with every node saved (access deck, ss, 0 C, Vmax 1.08 V). Nodes
+      outside the .ic begin at 0 V while the rails step up in the first picosecond, so at 4 ps VWL stood at
+      1.35 V, VAOK at 0.38 V, a cell node set to 0.7 V at 0.89 V, and the latches of the output latch, the
+      ASSIST_OFF register and the bench's load flip-flops sat near 0.35 V for over 100 ns. The first period takes
+      about 330 of the run's 4952 timepoints. We held every latch at its idle state in the .ic (the kit
+      flip-flops' slave nodes, the sense amplifiers' keepers, the wordline drivers' shifters, the selectors, the
+      standby switch and va_detect) and let ngspice solve the operating point with them held. The start was then
+      clean, but the operating point took 86 to 104 s of gmin stepping (one op iteration costs about ten
+      transient ones), and the stops did not go: with trtol at its default the access deck with a 5 ns step cap
+      stopped at 141.8 ns, the pattern at ss at 604.1 ns, the pattern at fs at 1626.9 ns and the retention run at
+      ff at 113.9 ns, each at a clock fall or the sleep edge. With trtol=1 the clean start took 6521 timepoints
+      (665 s) against 4952 from uic. It is not taken.
+   12. The same retention stop (113.935 ns) came with Sparse 1.3 in place of KLU and with the three MIM plates
+      replaced by ideal capacitors, and reltol 3e-4 and 1e-3 stopped the access deck at 309.0 and 109.4 ns. Each
+      stop survives every step down to 1e-21 s, so the state left by the diverged iteration, not the step, ends
+      the run. The cause inside the model evaluation is not found.
+   13. The access and activity decks never stopped at the default trtol, in this run or in the CI run of commit
+      a9f7440, so they now step at the default. At ss, 0 C, Vmax 1.08 V the access deck took 3295 timepoints
+      (330 s) against 4952 with trtol=1 (10.9 minutes), with access 15.59 against 15.45 ns, write_release 3.78
+      against 3.71 ns and write_lead 3.10 against 3.11 ns, all within 2%. The pattern, assist-off pattern,
+      retention and power-up sequence decks keep trtol=1.
+   14. The pattern deck with trtol=2 and 3 ran through at fs and ss with no bit wrong (fs: 15624 and 13569
+      timepoints; ss with 3: 13928 timepoints, 23 minutes on one core). That is under a tenth fewer timepoints
+      than trtol=1, and the tt run at Va 0.6 V, which had also stopped, was not tried, so the pattern keeps
+      trtol=1.
 
 Supply current above its limit
    The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut
@@ -87,6 +112,26 @@ Wordline rise above its limit
       every corner. In the whole-macro access bench it gave write_release 1.91 ns and write_lead 1.74 ns at sf,
       Vmax 1.32 V, but the ss run stopped with "time step too small" at 222 ns, where the present driver's run
       finishes. It is not adopted, so the row stays in signoff/pending.
+   4. The wldrv bench now takes VWL from a supply_selector, with RD and WR rising 4 ns ahead of WLEN, the block's
+      16 drivers on WLEN from a buf_4 and the loads of cells/tile.py. On it the driver gave 1.486 ns at ss, Vmax
+      1.32 V, against 1.212 ns on the 200 ohm feed, and 1.23 ns with an ideal VWL, so the selector's droop costs
+      about 0.25 ns (its Va header has 0.7 V of gate drive and its n-well on Vmax). With the read release of
+      finding 27 the driver gives 1.477 ns (0.737 nA idle at ff, 70 C). Attempt 3's sizing, rebuilt from its
+      description, gives 1.728 ns (0.964 nA as rebuilt, not the 0.782 nA recorded), and XPD's n-well on VWL
+      1.317 ns at 2.71 nA. Sweeps of XPD, the shifter stack and the release devices stayed between 1.46 and
+      1.57 ns at ss within the idle limit. The cause is XPD's weak drive in the read together with the VWL droop
+      and one buf_4 driving 16 WLEN inputs. The row keeps its four records as out_of_reach and stays in
+      signoff/pending.
+
+Read wordline open after the chain ended
+   With VWL at Va, the shifter loads of the wordline driver (n-wells on Vmax) were below threshold, so HIGHB took
+   over 5 ns to turn the output pMOS off, and the read wordline fell in 5.6 to 6.0 ns against 1.6 to 2.7 ns for
+   the write. On the access bench at ss, 0 C the read of the far word closed (below 0.1 V) 25.0 ns after the clock,
+   while precharge had returned at 17.8 ns. Two nMOS gated by NSEL now release the read: XNU lifts HIGHB towards
+   Va and XNR pulls the wordline down against the weakened output pMOS. The read fall is 0.71 to 2.07 ns over the
+   five corners at Vmax 1.08 and 1.32 V, under the write fall at every corner, and the same read now closes
+   12.9 ns after the clock, 5.07 ns before precharge returns at 18.0 ns (read_release). The control's chain was
+   not changed.
 
 Sense margin samples with no SAE edge
    In the CI run two of the 120 sensemargin samples at sf, 70 C (13 and 18) printed no SAE crossing, so
@@ -107,8 +152,36 @@ SLEEP not forced high while Va comes up
    their n-wells on Vmax, which leaves them below threshold at that Va. A trial with the n-wells of the standby
    switch's pMOS that conduct in standby moved to Va brought SLEEP to 0.46 V and RD and WR below 0.1 V when VAOK
    rose. One selector still sent its VMC to 1.1 V for about 2 ns, because its level shifter had come up set
-   while Va was low, and that trial run (with the kit buffer still on CLK) stopped at 424 ns. The change is not
-   adopted yet, because the standby rows have not been run with it.
+   while Va was low, and that trial run (with the kit buffer still on CLK) stopped at 424 ns.
+
+   The n-wells of the standby switch's pMOS that conduct in standby are now on Va. On the va_ramp bench (a 200 ns
+   Va ramp after Vmax) SLEEP was 434 to 458 mV at tt when VAOK rose at Va 0.46 to 0.47 V, but in one sample the
+   domain woke anyway: BUSY floated near 0.14 V, REQB sat near mid-rail and XNDL emptied the sleep-delay plate
+   against XPDV. An nMOS gated by VAOK (XNDV) now cuts that discharge, and both tt samples stay asleep through the
+   ramp. At ss and fs SLEEP still reaches only 110 to 199 mV at VAOK and dips below zero, so the domain wakes once.
+   Every sample at every corner also sends all four VMC and VWL rails to Vmax for about 10 ns (ramp_rail_excursion,
+   576 to 1049 mV with the re-arming detector): the selectors' level shifters come up set under Vmax and cannot flip at the Va where VAOK
+   rises (0.35 to 0.53 V). The fix belongs to the selector's shifter (a reset while VAOK is low, or a shifter that
+   flips near 0.4 V) or to the detector's set point, and the selector is in the drawn core. The row stays in
+   signoff/pending.
+
+ASSIST_OFF register without a power-on state
+   The register now takes VAOK. While VAOK is low the master's pull-downs are cut and MB is lifted, and the slave's
+   keeper is a NAND with VAOK, so AOR is low whatever CLK does. After a Va ramp and two edges that capture CEN low
+   with ASSIST_OFF high, AOR stayed at 1.1 to 1.9 mV in all ten runs (assist_off_power_on).
+
+Wake measured to AWAKE instead of the flip-flops' reset
+   The wake figure now ends at BUSYRB past half of Va plus the recovery time of sg13g2_dfrbpq_1, measured at ss,
+   0 C, Va 0.7 V with RESET_B from an and2_1 loaded by nine flip-flops: a clock 2.45 ns after RESET_B was taken
+   cleanly, 2.40 ns only just, 2.37 ns not at all. At ss the wake is 15.94 ns against 11.52 ns to AWAKE. The
+   published wake time, CEN's setup, is 17 ns, and a clock 17.03 ns after CEN falls starts its access
+   (wake_clock_taken).
+
+Standby bench operating point at sf
+   With the plates' discharge cut by VAOK, the operating points at ss and sf failed (both kinds of gmin stepping).
+   .nodeset guesses of the plates mended ss but not sf. The bench now solves the operating point with its standby
+   state held by .ic (VAP at 0 V, SLEEP at Va, the header gate at Vmax, the plates charged), which converged at
+   every corner with the same figures at the others (wake 15.94 ns at ss, sleep delay 11.97 ns at ff).
 
 Whole-macro power-up stalled the simulator
    A whole-macro run that ramped Vmax and then Va stopped with "time step too small" at the moment VAOK rose, near
@@ -159,6 +232,25 @@ Wordline driver slow and leaky
 Oversized shifter load
    Widening the merged shifter's load pMOS to 0.30 um, to speed the wordline fall, made it fight the pull-down at
    Vmax 1.32 V, and the write rise grew to 3.14 ns at ss. It went back to 0.15/0.30 um.
+
+Va detector that never re-armed
+   The detector's latch could only be set by Va, so with Vmax held and Va removed and restored, VAOK stayed high.
+   A Va-low sense (a diode and a long pMOS gated by Va, 20 um of 0.15 um channel in all) now drives XNRST, which
+   resets the latch while Va is absent. Attempts at ss, 0 C, Vmax 1.08 V (weakest sense) against ff, 70 C, 1.32 V
+   (largest leak):
+
+   1. Two diodes of 0.15/2 um: VAOK stayed at 1080 mV at ss in all 10 samples (SENSE reached 0.43 V in 1.4 us).
+   2. A trigger inverter and a bypass: SENSE stalled at 0.21 V at ss, 6.7 nA static at ff.
+   3. An nMOS from Va gated by Vmax: 2 to 3 uA at ff with Va up, rejected.
+   4. One diode and a 0.15/10 um sense pMOS: every corner reset, 8.15 nA at ff, and XNRST only just beat XPL at ss.
+   5. XPK in series with XPL, and the sense split in two: 50 of 50 reset, release within 328 ns at ss, the release
+      point 0 to 0.298 V, 5.81 nA static at ff (va_detect_static, 10 nA).
+
+   The same vadet sample that stopped at sf, 70 C, Vmax 1.08 V with "time step too small" was traced to the MIM
+   model's 55 mOhm plate resistor on LOW; XCL is now turned round so that the resistor sits on VSS, and that case
+   runs 10 of 10. Two of 50 samples still stopped at the set flip with the new cell, and the vadet deck now steps
+   with trtol=1. Row va_detect_rearm_hold is met on this bench (0.015 mV), but it would not catch the old cell
+   either, because with RD and WR held low the shifters keep their low state through the gap.
 
 Va detector leakage and power-up state
    Without capacitors the skewed latch powered up with VAOK high at tt and ff. MOS capacitors fixed that but drew
