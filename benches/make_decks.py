@@ -25,11 +25,11 @@ POWERUP_STEP = "5n"     # Va stays at 0 V, so nothing switches in the slow Vmax 
 PINS = ["CLK", "CEN", "WEN"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(8)] + ["ASSIST_OFF"]
 
 
-def levels(operations, assist_off):
+def levels(operations, assist_off, period_ns=patterns.PERIOD_NS):
     """Per pin, a list of (time ns, logic level) steps."""
     steps = {pin: [] for pin in PINS}
     for index, operation in enumerate(operations):
-        start = patterns.START_NS + index * patterns.PERIOD_NS + patterns.INPUT_CHANGE_NS
+        start = patterns.scaled(patterns.START_NS + index * patterns.PERIOD_NS + patterns.INPUT_CHANGE_NS, period_ns)
         kind = operation[0]
         where = operation[1] if kind in ("read", "write") else 0
         data = operation[2] if kind == "write" else 0
@@ -40,12 +40,12 @@ def levels(operations, assist_off):
             values[f"D{bit}"] = (data >> bit) & 1
         for pin, value in values.items():
             steps[pin].append((start, value))
-    for edge, operation in zip(patterns.clock_edges(operations), operations):
+    for edge, operation in zip(patterns.clock_edges(operations, period_ns), operations):
         if operation[0] == "stop":
             continue
         steps["CLK"].append((edge, 1))
-        steps["CLK"].append((edge + patterns.PERIOD_NS / 2, 0))
-    for edge in patterns.cen_hold_edges(operations):
+        steps["CLK"].append((edge + period_ns / 2, 0))
+    for edge in patterns.cen_hold_edges(operations, period_ns):
         steps["CEN"].append((edge + patterns.HOLD_NS, 1))
     for pin in steps:
         steps[pin].sort()
@@ -267,15 +267,20 @@ def powerup_sequence_deck():
     return "\n".join(lines) + "\n"
 
 
+# The addressing run has none of the whole-macro NaN stops, so it keeps the default truncation-error factor.
+ADDRESSING_OPTIONS = "option method=gear reltol=1e-4 klu rshunt=1e12"
+
+
 def addressing_deck():
     """Control, decoder, both selectors and the 32 wordline drivers, with the array and columns as loads."""
     from cells import tile
 
     operations = patterns.addressing_operations()
-    stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS
+    period = patterns.ADDRESSING_PERIOD_NS
+    stop = patterns.scaled(patterns.START_NS + len(operations) * patterns.PERIOD_NS, period)
     lines = ["addressing bench: every address raises exactly its own local wordline", GENERATED] + supplies()
     lines += ["* STIMULUS"]
-    for pin, steps in levels(operations, assist_off=False).items():
+    for pin, steps in levels(operations, assist_off=False, period_ns=period).items():
         lines.append(f"VS_{pin} S_{pin} 0 {pwl(steps)}")
         lines.append(f"XB_{pin} {pin} S_{pin} VA_TB 0 sg13g2_buf_2")
     lines += ["", "* ROW PATH"] + tile.control_and_decode("0")
@@ -292,7 +297,7 @@ def addressing_deck():
             lines.append(f"XW{block}_{row} GWL{row} WLEN{block} LWL{block * 16 + row} VA VWL{block} VMAX 0 wl_driver")
             lines.append(f"CLWL{block * 16 + row} LWL{block * 16 + row} 0 {tile.LOCAL_WORDLINE_LOAD_FF:.1f}f")
     saved = " ".join(f"v(LWL{index})" for index in range(32))
-    lines += ["", ".control", OPTIONS, f"save v(CLK) v(VA) {saved}",
+    lines += ["", ".control", ADDRESSING_OPTIONS, f"save v(CLK) v(VA) {saved}",
               f"tran {STEP} {stop:g}n", "set wr_singlescale", "set wr_vecnames",
               f"wrdata addressing.txt v(CLK) v(VA) {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

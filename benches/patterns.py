@@ -6,9 +6,18 @@ INPUT_CHANGE_NS = 5.0    # inputs move well away from both clock edges
 START_NS = 100.0         # supplies ramp inside the first period
 SAMPLE_NS = 95.0         # Q is read just before the next clock edge
 HOLD_NS = 1.0            # input hold time; the access bench raises CEN exactly this long after one edge
+# The addressing bench checks decode alone, at tt, where each local wordline rises 4.8 ns and is back below
+# half of Va 7.5 ns after its clock edge. Its sequence runs at 20 MHz, with every time in the cycle above
+# halved except the hold time, so its check window is 22.5 ns.
+ADDRESSING_PERIOD_NS = 50.0
 
 # A word is (block, row). Its address is block * 16 + row.
 FIRST_ROW, LAST_ROW = 0, 15
+
+
+def scaled(time_ns, period_ns):
+    """A time within the 100 ns cycle, for a sequence run at another period."""
+    return time_ns * period_ns / PERIOD_NS
 
 
 def address(block, row):
@@ -106,9 +115,9 @@ def powerup_operations():
                                                  ("read", near, 0x5A), ("read", far, 0xA5)]
 
 
-def clock_edges(operations):
+def clock_edges(operations, period_ns=PERIOD_NS):
     """Clock rise time in ns of each operation, in order."""
-    return [START_NS + index * PERIOD_NS + CLOCK_RISE_NS for index in range(len(operations))]
+    return [scaled(START_NS + index * PERIOD_NS + CLOCK_RISE_NS, period_ns) for index in range(len(operations))]
 
 
 def reads(operations):
@@ -117,6 +126,7 @@ def reads(operations):
             if operation[0] == "read"]
 
 
-def cen_hold_edges(operations):
+def cen_hold_edges(operations, period_ns=PERIOD_NS):
     """Clock edges after which CEN rises at its hold time."""
-    return [edge for edge, operation in zip(clock_edges(operations), operations) if "cen_hold" in operation[3:]]
+    edges = clock_edges(operations, period_ns)
+    return [edge for edge, operation in zip(edges, operations) if "cen_hold" in operation[3:]]

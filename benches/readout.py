@@ -72,8 +72,8 @@ def read_bit(waves, bit, time_s):
     return None
 
 
-def sample_time_s(edge_ns):
-    return (edge_ns + patterns.SAMPLE_NS - patterns.CLOCK_RISE_NS) * 1e-9
+def sample_time_s(edge_ns, period_ns=patterns.PERIOD_NS):
+    return (edge_ns + patterns.scaled(patterns.SAMPLE_NS - patterns.CLOCK_RISE_NS, period_ns)) * 1e-9
 
 
 def bit_errors(waves, reads):
@@ -202,7 +202,7 @@ def rail_rise_mv(waves, start_ns=patterns.START_NS):
     return worst * 1e3
 
 
-def wrong_wordlines(waves, operations):
+def wrong_wordlines(waves, operations, period_ns=patterns.PERIOD_NS):
     """Local wordlines that disagree with the address, summed over every access.
 
     A wordline counts as raised in an access when it passes half of Va between that clock edge and the
@@ -211,11 +211,11 @@ def wrong_wordlines(waves, operations):
     time = waves["time"]
     wrong = 0
     accesses = 0
-    for edge, operation in zip(patterns.clock_edges(operations), operations):
+    for edge, operation in zip(patterns.clock_edges(operations, period_ns), operations):
         if operation[0] == "idle":
             continue
         accesses += 1
-        window = (time >= edge * 1e-9) & (time <= sample_time_s(edge))
+        window = (time >= edge * 1e-9) & (time <= sample_time_s(edge, period_ns))
         if not numpy.any(window):
             raise ReadoutError(f"no samples after the clock edge at {edge:g} ns")
         for index in range(32):
@@ -251,7 +251,8 @@ def main(argv):
             print(f"bit_errors = {bit_errors(waves, patterns.reads(patterns.powerup_operations()))}")
         elif argv[1] == "addressing":
             waves = load(folder / "addressing.txt", WORDLINE_COLUMNS)
-            print(f"wrong_wordlines = {wrong_wordlines(waves, patterns.addressing_operations())}")
+            operations = patterns.addressing_operations()
+            print(f"wrong_wordlines = {wrong_wordlines(waves, operations, patterns.ADDRESSING_PERIOD_NS)}")
         else:
             waves = load(folder / "access.txt")
             reads = patterns.reads(patterns.access_operations())

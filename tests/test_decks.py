@@ -17,3 +17,12 @@ def test_cen_rises_at_its_hold_time_after_the_marked_read():
     steps = make_decks.levels(operations, assist_off=False)
     edge = patterns.clock_edges(operations)[1]
     assert (edge + patterns.HOLD_NS, 1) in steps["CEN"]
+
+
+def test_addressing_clock_runs_at_its_own_period():
+    operations = patterns.addressing_operations()
+    period = patterns.ADDRESSING_PERIOD_NS
+    steps = make_decks.levels(operations, assist_off=False, period_ns=period)
+    edges = patterns.clock_edges(operations, period)
+    assert [time for time, value in steps["CLK"] if value == 1] == edges
+    assert [round(b - a, 9) for a, b in zip(edges, edges[1:])] == [period] * (len(edges) - 1)

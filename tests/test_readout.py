@@ -107,9 +107,9 @@ def test_main_fails_without_file(tmp_path, monkeypatch):
     assert readout.main(["readout", "pattern"]) == 1
 
 
-def wordline_waves(operations, raise_for):
+def wordline_waves(operations, raise_for, period_ns=patterns.PERIOD_NS):
     """Synthetic addressing output: in each access the wordlines that raise_for(address) names go to Va."""
-    edges = patterns.clock_edges(operations)
+    edges = patterns.clock_edges(operations, period_ns)
     time = numpy.arange(0.0, (edges[-1] + 60.0) * 1e-9, 0.5e-9)
     table = {"time": time, "v(clk)": numpy.zeros_like(time), "v(va)": numpy.full_like(time, VA)}
     for index in range(32):
@@ -126,6 +126,16 @@ def wordline_waves(operations, raise_for):
 def test_addressing_exact_decoder_is_clean():
     operations = patterns.addressing_operations()
     assert readout.wrong_wordlines(wordline_waves(operations, lambda where: [where]), operations) == 0
+
+
+def test_addressing_period_is_shared_with_the_readout():
+    operations = patterns.addressing_operations()
+    period = patterns.ADDRESSING_PERIOD_NS
+    waves = wordline_waves(operations, lambda where: [where], period)
+    assert readout.wrong_wordlines(waves, operations, period) == 0
+    # read at the 100 ns cycle, the same waves end before the last accesses
+    with pytest.raises(readout.ReadoutError):
+        readout.wrong_wordlines(waves, operations)
 
 
 def test_addressing_catches_ignored_block_select():
