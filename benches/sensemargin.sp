@@ -145,9 +145,42 @@ XSA7 VA VA SAE0 OUT7 VA 0 sense_amp
 .ic v(busy)=0 v(xc15.q)=0 v(xc0.qb)=0 v(xc1.qb)=0 v(xc2.qb)=0 v(xc3.qb)=0 v(xc4.qb)=0 v(xc5.qb)=0
 + v(xc6.qb)=0 v(xc7.qb)=0 v(xc8.qb)=0 v(xc9.qb)=0 v(xc10.qb)=0 v(xc11.qb)=0 v(xc12.qb)=0 v(xc13.qb)=0
 + v(xc14.qb)=0
+* Every register starts with Q low and every output keeper set, so that the operating point finds no latch
+* at its metastable point. The column's own keeper starts high, so that read_right shows the amplifier drove it.
+.ic v(XCTL.XRBUSY.net5)=0 v(XCTL.XRBUSY.net3)=0 v(XCTL.XRBUSY.net2)={vdd} v(XCTL.XRBUSY.net1)={vdd}
++ v(XCTL.XRWEN.net5)=0 v(XCTL.XRWEN.net3)=0 v(XCTL.XRWEN.net2)={vdd} v(XCTL.XRWEN.net1)={vdd}
++ v(XCTL.XRA0.net5)=0 v(XCTL.XRA0.net3)=0 v(XCTL.XRA0.net2)={vdd} v(XCTL.XRA0.net1)={vdd}
++ v(XCTL.XRA1.net5)=0 v(XCTL.XRA1.net3)=0 v(XCTL.XRA1.net2)={vdd} v(XCTL.XRA1.net1)={vdd}
++ v(XCTL.XRA2.net5)=0 v(XCTL.XRA2.net3)=0 v(XCTL.XRA2.net2)={vdd} v(XCTL.XRA2.net1)={vdd}
++ v(XCTL.XRA3.net5)=0 v(XCTL.XRA3.net3)=0 v(XCTL.XRA3.net2)={vdd} v(XCTL.XRA3.net1)={vdd}
++ v(XCTL.XRA4.net5)=0 v(XCTL.XRA4.net3)=0 v(XCTL.XRA4.net2)={vdd} v(XCTL.XRA4.net1)={vdd}
++ v(XCTL.XRD0.net5)=0 v(XCTL.XRD0.net3)=0 v(XCTL.XRD0.net2)={vdd} v(XCTL.XRD0.net1)={vdd}
++ v(XCTL.XRD1.net5)=0 v(XCTL.XRD1.net3)=0 v(XCTL.XRD1.net2)={vdd} v(XCTL.XRD1.net1)={vdd}
++ v(XCTL.XRD2.net5)=0 v(XCTL.XRD2.net3)=0 v(XCTL.XRD2.net2)={vdd} v(XCTL.XRD2.net1)={vdd}
++ v(XCTL.XRD3.net5)=0 v(XCTL.XRD3.net3)=0 v(XCTL.XRD3.net2)={vdd} v(XCTL.XRD3.net1)={vdd}
++ v(XCTL.XRD4.net5)=0 v(XCTL.XRD4.net3)=0 v(XCTL.XRD4.net2)={vdd} v(XCTL.XRD4.net1)={vdd}
++ v(XCTL.XRD5.net5)=0 v(XCTL.XRD5.net3)=0 v(XCTL.XRD5.net2)={vdd} v(XCTL.XRD5.net1)={vdd}
++ v(XCTL.XRD6.net5)=0 v(XCTL.XRD6.net3)=0 v(XCTL.XRD6.net2)={vdd} v(XCTL.XRD6.net1)={vdd}
++ v(XCTL.XRD7.net5)=0 v(XCTL.XRD7.net3)=0 v(XCTL.XRD7.net2)={vdd} v(XCTL.XRD7.net1)={vdd}
++ v(XCTL.XRACC0.net5)=0 v(XCTL.XRACC0.net3)=0 v(XCTL.XRACC0.net2)={vdd} v(XCTL.XRACC0.net1)={vdd}
++ v(XCTL.XRACC1.net5)=0 v(XCTL.XRACC1.net3)=0 v(XCTL.XRACC1.net2)={vdd} v(XCTL.XRACC1.net1)={vdd}
++ v(XCTL.XRRD0.net5)=0 v(XCTL.XRRD0.net3)=0 v(XCTL.XRRD0.net2)={vdd} v(XCTL.XRRD0.net1)={vdd}
++ v(XCTL.XRRD1.net5)=0 v(XCTL.XRRD1.net3)=0 v(XCTL.XRRD1.net2)={vdd} v(XCTL.XRRD1.net1)={vdd}
++ v(XCTL.XRWR0.net5)=0 v(XCTL.XRWR0.net3)=0 v(XCTL.XRWR0.net2)={vdd} v(XCTL.XRWR0.net1)={vdd}
++ v(XCTL.XRWR1.net5)=0 v(XCTL.XRWR1.net3)=0 v(XCTL.XRWR1.net2)={vdd} v(XCTL.XRWR1.net1)={vdd}
++ v(XCTL.XRWE0.net5)=0 v(XCTL.XRWE0.net3)=0 v(XCTL.XRWE0.net2)={vdd} v(XCTL.XRWE0.net1)={vdd}
++ v(XCTL.XRWE1.net5)=0 v(XCTL.XRWE1.net3)=0 v(XCTL.XRWE1.net2)={vdd} v(XCTL.XRWE1.net1)={vdd}
++ v(OUT)={vdd} v(XSA.OUTB)=0
++ v(OUT1)=0 v(XSA1.OUTB)={vdd}
++ v(OUT2)=0 v(XSA2.OUTB)={vdd}
++ v(OUT3)=0 v(XSA3.OUTB)={vdd}
++ v(OUT4)=0 v(XSA4.OUTB)={vdd}
++ v(OUT5)=0 v(XSA5.OUTB)={vdd}
++ v(OUT6)=0 v(XSA6.OUTB)={vdd}
++ v(OUT7)=0 v(XSA7.OUTB)={vdd}
 
 .control
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4 klu noopiter
 save v(CLK) v(VA) v(SAE0) v(BL) v(BLB) v(OUT) v(LWL) v(xc15.q)
 tran 0.2n 30n
 let va_half = 0.5*v(va)[0]
