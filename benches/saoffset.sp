@@ -37,32 +37,12 @@ Xmux q out 0 0 va 0 sg13g2_mux2_1
 .control
 option method=gear reltol=1e-4
 
-* Bracket the offset within +-60 mV, then bisect 12 times to 0.03 mV. SL below SR
-* after SAE means the latch read BL above BLB.
+* Bisect 12 times within +-60 mV, to 0.03 mV. SL below SR after SAE means the latch read BL above BLB.
+* An offset outside the range leaves one end of the interval where it started, and gives no figure.
 set low = -0.06
 set high = 0.06
-set bracket_ok = 1
-foreach edge $low $high
-  let half = $edge/2
-  let neg_half = -$edge/2
-  alter vsplitp dc = $&half
-  alter vsplitn dc = $&neg_half
-  tran 0.2n 5n
-  meas tran left find v(xdut.sl) at=4.5n
-  meas tran right find v(xdut.sr) at=4.5n
-  let reads_one = left lt right
-  if $edge < 0
-    if reads_one
-      set bracket_ok = 0
-    end
-  else
-    if not reads_one
-      set bracket_ok = 0
-    end
-  end
-  destroy all
-end
-
+let low_moved = 0
+let high_moved = 0
 let count = 0
 while count < 12
   let mid = ($low + $high)/2
@@ -76,14 +56,16 @@ while count < 12
   meas tran right find v(xdut.sr) at=4.5n
   if left lt right
     set high = "$mid"
+    let high_moved = 1
   else
     set low = "$mid"
+    let low_moved = 1
   end
   destroy all
   let count = count + 1
 end
 
-if $bracket_ok
+if low_moved and high_moved
   let sa_offset_mv = ($low + $high)/2*1000
   echo "sa_offset_mv = $&sa_offset_mv"
 else
