@@ -273,8 +273,6 @@ def powerup_sequence_deck():
     return "\n".join(lines) + "\n"
 
 
-# The addressing run has none of the whole-macro NaN stops, so it keeps the default truncation-error factor.
-ADDRESSING_OPTIONS = "option method=gear reltol=1e-4 klu rshunt=1e12"
 
 
 def addressing_deck():
@@ -303,7 +301,7 @@ def addressing_deck():
             lines.append(f"XW{block}_{row} GWL{row} WLEN{block} LWL{block * 16 + row} VA VWL{block} VMAX 0 wl_driver")
             lines.append(f"CLWL{block * 16 + row} LWL{block * 16 + row} 0 {tile.LOCAL_WORDLINE_LOAD_FF:.1f}f")
     saved = " ".join(f"v(LWL{index})" for index in range(32))
-    lines += ["", ".control", ADDRESSING_OPTIONS, f"save v(CLK) v(VA) {saved}",
+    lines += ["", ".control", OPTIONS, f"save v(CLK) v(VA) {saved}",
               f"tran {STEP} {stop:g}n", "set wr_singlescale", "set wr_vecnames",
               f"wrdata addressing.txt v(CLK) v(VA) {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
