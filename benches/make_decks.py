@@ -14,9 +14,10 @@ EDGE_NS = 0.1
 # 0.7 pA from a node at Va, a few nA over the whole macro, which can only raise the retention figure.
 # The stops that remain come from a Newton iteration that leaves every node NaN, after which no smaller step
 # recovers. They fall where many nodes move at once: the sleep edge, VAOK rising in the power-up sequence, and a
-# clock fall in the pattern at fs and ss. The decks that met them step with a truncation-error factor of 1 instead
-# of 7 (trtol), which takes them through. The access and activity decks never met one and keep the default, which
-# takes about half the timepoints (doc/failures.rst, whole-macro runs stopped by the solver).
+# clock fall in the pattern at fs and ss, and the access deck at ss once the re-arming detector and the standby
+# switch's Va n-wells came in. The whole-macro decks step with a truncation-error factor of 1 instead of 7 (trtol),
+# which takes them through (doc/failures.rst, whole-macro runs stopped by the solver). The addressing deck, which
+# has no array, keeps the default.
 OPTIONS = "option method=gear reltol=1e-4 klu rshunt=1e12"
 STIFF_OPTIONS = OPTIONS + " trtol=1"
 STEP = "1n"
@@ -24,8 +25,9 @@ STEP = "1n"
 # 6 us at ff, 70 C). Its step cap is 10 ns, not 1 ns: by hand at ff, 70 C, the 150-cycle deck gave 0.6248 nA a bit
 # and 1.77 mV of drift in 7.7 minutes with the 10 ns cap, and 0.6246 nA a bit and 1.77 mV in 16.2 minutes with 1 ns.
 RETENTION_MAX_STEP = "10n"
-# Va stays at 0 V, so nothing switches in the slow Vmax ramp. A 20 ns step cap against the former 5 ns took a ss run
-# from 51 to 26 s and moved vmax_ua from 0.02532 to 0.02513 uA; a 50 ns cap lost the figure.
+# Va stays at 0 V, so nothing switches in the slow Vmax ramp but the shifters settling by mismatch. A 20 ns step cap
+# against the former 5 ns halves the timepoints (doc/measurements.rst, CI cost); a 50 ns cap lost the figure. Three
+# of 50 samples stopped at the default trtol with the 20 ns cap, so this deck keeps trtol=1.
 POWERUP_STEP = "20n"
 PINS = ["CLK", "CEN", "WEN"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(8)] + ["ASSIST_OFF"]
 
@@ -136,7 +138,7 @@ def readout_deck(title, operations, data_file, assist_off=False, extra=None, opt
 
 def supply_averages(start_ns, stop_ns):
     """Control lines that run the transient and average the current of each macro rail pin."""
-    return [".control", OPTIONS, "save i(VVA) i(VVMAX)",
+    return [".control", STIFF_OPTIONS, "save i(VVA) i(VVMAX)",
             f"tran {STEP} {stop_ns:g}n uic",
             f"meas tran va_avg avg i(VVA) from={start_ns:g}n to={stop_ns:g}n",
             f"meas tran vmax_avg avg i(VVMAX) from={start_ns:g}n to={stop_ns:g}n"]
@@ -237,7 +239,7 @@ def powerup_deck():
     lines += ["* SUPPLIES", f"VVMAX VMAX 0 pwl(0 0 {ramp_ns:g}n {{vmax}})",
               "VVA VA 0 0", "VTB VA_TB 0 0", ""]
     lines += stimulus_and_macro(operations)
-    lines += [".control", OPTIONS, "save i(VVMAX) v(XDUT.VAOK)",
+    lines += [".control", STIFF_OPTIONS, "save i(VVMAX) v(XDUT.VAOK)",
               f"tran 5n {stop:g}n 0 {POWERUP_STEP} uic",
               f"meas tran vmax_avg avg i(VVMAX) from={stop - 200:g}n to={stop:g}n",
               f"meas tran vaok find v(XDUT.VAOK) at={stop:g}n",
@@ -405,7 +407,7 @@ DECKS = {
     "access.sp": lambda: readout_deck(
         "access bench: reads that turn every Q bit over", patterns.access_operations(), "access.txt",
         extra=("release.txt", "v(XDUT.B1_LWL15) v(XDUT.PCHB1) v(XDUT.WE1) v(XDUT.B1_BL1) v(XDUT.B1_VWL) "
-                              "v(XDUT.B1_VMC) v(VMAX)"), options=OPTIONS),
+                              "v(XDUT.B1_VMC) v(VMAX)")),
     "addressing.sp": addressing_deck,
     "activity.sp": activity_deck,
     "retention.sp": retention_deck,

@@ -54,35 +54,40 @@ Whole-macro runs stopped by the solver
       the stop (it was ended at 957 ns), and reltol=1e-5 and trtol=1 (the truncation-error factor, 7 by default)
       each ran the whole 1200 ns with no bit read wrong, in 9.9 and 9.1 minutes with five runs sharing the machine.
    10. trtol=1 is now in every whole-macro deck. The runs that had stopped then finished: the retention run at ff,
-      70 C (it had stopped at 415.7 ns as SLEEP rose), the pattern at fs and ss (0 bits wrong) and at tt with
-      Va 0.6 V (0 bits wrong), the assist-off pattern at sf, Va = Vmax = 1.08 V (0 bits wrong) and both power-up
-      sequence samples (0 bits wrong). The pattern at tt, ff and sf still read no bit wrong. A pattern run now
-      takes 25 to 35 minutes with six to eight runs sharing the machine.
+       70 C (it had stopped at 415.7 ns as SLEEP rose), the pattern at fs and ss (0 bits wrong) and at tt with
+       Va 0.6 V (0 bits wrong), the assist-off pattern at sf, Va = Vmax = 1.08 V (0 bits wrong) and both power-up
+       sequence samples (0 bits wrong). The pattern at tt, ff and sf still read no bit wrong. A pattern run now
+       takes 25 to 35 minutes with six to eight runs sharing the machine.
    11. The start of every uic run was examined with every node saved (access deck, ss, 0 C, Vmax 1.08 V). Nodes
-      outside the .ic begin at 0 V while the rails step up in the first picosecond, so at 4 ps VWL stood at
-      1.35 V, VAOK at 0.38 V, a cell node set to 0.7 V at 0.89 V, and the latches of the output latch, the
-      ASSIST_OFF register and the bench's load flip-flops sat near 0.35 V for over 100 ns. The first period takes
-      about 330 of the run's 4952 timepoints. We held every latch at its idle state in the .ic (the kit
-      flip-flops' slave nodes, the sense amplifiers' keepers, the wordline drivers' shifters, the selectors, the
-      standby switch and va_detect) and let ngspice solve the operating point with them held. The start was then
-      clean, but the operating point took 86 to 104 s of gmin stepping (one op iteration costs about ten
-      transient ones), and the stops did not go: with trtol at its default the access deck with a 5 ns step cap
-      stopped at 141.8 ns, the pattern at ss at 604.1 ns, the pattern at fs at 1626.9 ns and the retention run at
-      ff at 113.9 ns, each at a clock fall or the sleep edge. With trtol=1 the clean start took 6521 timepoints
-      (665 s) against 4952 from uic. It is not taken.
+       outside the .ic begin at 0 V while the rails step up in the first picosecond, so at 4 ps VWL stood at
+       1.35 V, VAOK at 0.38 V, a cell node set to 0.7 V at 0.89 V, and the latches of the output latch, the
+       ASSIST_OFF register and the bench's load flip-flops sat near 0.35 V for over 100 ns. The first period takes
+       about 330 of the run's 4952 timepoints. We held every latch at its idle state in the .ic (the kit
+       flip-flops' slave nodes, the sense amplifiers' keepers, the wordline drivers' shifters, the selectors, the
+       standby switch and va_detect) and let ngspice solve the operating point with them held. The start was then
+       clean, but the operating point took 86 to 104 s of gmin stepping (one op iteration costs about ten
+       transient ones), and the stops did not go: with trtol at its default the access deck with a 5 ns step cap
+       stopped at 141.8 ns, the pattern at ss at 604.1 ns, the pattern at fs at 1626.9 ns and the retention run at
+       ff at 113.9 ns, each at a clock fall or the sleep edge. With trtol=1 the clean start took 6521 timepoints
+       (665 s) against 4952 from uic. It is not taken.
    12. The same retention stop (113.935 ns) came with Sparse 1.3 in place of KLU and with the three MIM plates
-      replaced by ideal capacitors, and reltol 3e-4 and 1e-3 stopped the access deck at 309.0 and 109.4 ns. Each
-      stop survives every step down to 1e-21 s, so the state left by the diverged iteration, not the step, ends
-      the run. The cause inside the model evaluation is not found.
+       replaced by ideal capacitors, and reltol 3e-4 and 1e-3 stopped the access deck at 309.0 and 109.4 ns. Each
+       stop survives every step down to 1e-21 s, so the state left by the diverged iteration, not the step, ends
+       the run. The cause inside the model evaluation is not found.
    13. The access and activity decks never stopped at the default trtol, in this run or in the CI run of commit
-      a9f7440, so they now step at the default. At ss, 0 C, Vmax 1.08 V the access deck took 3295 timepoints
-      (330 s) against 4952 with trtol=1 (10.9 minutes), with access 15.59 against 15.45 ns, write_release 3.78
-      against 3.71 ns and write_lead 3.10 against 3.11 ns, all within 2%. The pattern, assist-off pattern,
-      retention and power-up sequence decks keep trtol=1.
+       a9f7440, so they now step at the default. At ss, 0 C, Vmax 1.08 V the access deck took 3295 timepoints
+       (330 s) against 4952 with trtol=1 (10.9 minutes), with access 15.59 against 15.45 ns, write_release 3.78
+       against 3.71 ns and write_lead 3.10 against 3.11 ns, all within 2%. The pattern, assist-off pattern,
+       retention and power-up sequence decks keep trtol=1.
    14. The pattern deck with trtol=2 and 3 ran through at fs and ss with no bit wrong (fs: 15624 and 13569
-      timepoints; ss with 3: 13928 timepoints, 23 minutes on one core). That is under a tenth fewer timepoints
-      than trtol=1, and the tt run at Va 0.6 V, which had also stopped, was not tried, so the pattern keeps
-      trtol=1.
+       timepoints; ss with 3: 13928 timepoints, 23 minutes on one core). That is under a tenth fewer timepoints
+       than trtol=1, and the tt run at Va 0.6 V, which had also stopped, was not tried, so the pattern keeps
+       trtol=1.
+   15. Once the re-arming va_detect and the standby switch's Va n-wells were in, the access deck at ss, 0 C stopped
+       at 304.1 ns at the default trtol, 4.1 ns after a clock fall, and three of the 50 power-up samples at ss
+       stopped with a 20 ns step cap. Every whole-macro deck steps with trtol=1 again, and the access and activity
+       savings of item 13 are withdrawn. One power-up sequence sample at tt (sample 2) stops at 458.5 ns with
+       trtol=1 as well (next note).
 
 Supply current above its limit
    The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut

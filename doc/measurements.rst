@@ -389,62 +389,50 @@ Every deck runs gear integration with reltol 1e-4. We ran the access bench at ss
 on the decks of commit a9f7440 (extracted core, set start, KLU, node shunts, 1 ns steps), beside the CI run of the
 same commit at 1e-4:
 
-=============  =========================================================  ==========================
-reltol         Result                                                     access_ns
-=============  =========================================================  ==========================
-1e-4           finished, no bit read wrong                                15.59 (CI run of a9f7440)
-1e-3           stopped with "time step too small" at 214 ns, in the wake  none
-=============  =========================================================  ==========================
+=============  ====================.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
 
-A second 1e-3 run, on a trial netlist with the control's registers clocked through a buffer on VAP, stopped at
-259.8 ns with KLU and at the same time on the sparse solver, while the sparse solver at 1e-4 passed that point.
-Because a run fails at 1e-3, the setting stays at 1e-4. The pattern bench at 1e-3 was started and stopped before it
-ended, so no pattern figures are compared here.
+   * - Change, bench and corner
+     - Before
+     - After
+     - Figures
+   * - Access and activity at the default truncation factor
+     - access, ss, 0 C, trtol=1: 4952 timepoints, 10.9 min
+     - trtol default: 3295 timepoints, 5.5 min
+     - access 15.45 to 15.59 ns, write_release 3.71 to 3.78 ns, write_lead 3.11 to 3.10 ns, 0 bits both
+   * - Activity, the same change
+     - tt, trtol=1: 911 s of user time
+     - tt: 474 s between its run files
+     - supply 13.897 to 13.883 uA
+   * - Power-up with a 20 ns step cap
+     - ss sample 1, 5 ns cap: 632 timepoints, 56 s
+     - 20 ns cap: 317 timepoints, 35 s
+     - vmax 0.02533 to 0.02501 uA
+   * - Standby bench with a 2 ns cap and trtol=1 instead of a 0.2 ns cap
+     - ss: 12682 timepoints, 378 s
+     - 2306 timepoints, 126 s
+     - wake 11.558 to 11.543 ns, sleep delay 44.17 to 44.10 ns, standby 0.2328 to 0.2326 nA
+   * - Addressing at 50 ns cycles and the default trtol
+     - tt, 100 ns, trtol=1: 26847 timepoints, 1374 s
+     - 11916 timepoints, 697 s
+     - 0 wrong wordlines both, rise 4.59 to 4.61 ns
+   * - Sense-amplifier offset without its two bracket runs
+     - ss sample 1: 14 transients, 4.6 s
+     - 12 transients, 3.8 s
+     - offset 2.2705 mV both
+   * - Sense margin with its registers and keepers set
+     - ss, 0 C, sample 1: 2537 iterations
+     - 2290 iterations, no time saved that could be measured
+     - sae 10.454 to 10.459 ns, split 379.4 to 380.8 mV
 
-Timing on the extracted core
-----------------------------
+The access and activity change was withdrawn once the re-arming detector and the standby switch's Va n-wells came
+in, because the access deck at ss, 0 C then stopped at the default trtol (doc/failures.rst, whole-macro runs stopped
+by the solver, item 15).
 
-The access bench of the CI run of commit a9f7440 simulated cell_block from its extraction. Clock to Q of the reads
-that turn every bit over, Vmax 1.08 V:
-
-======  ==========  ===========
-Corner  0 C, ns     70 C, ns
-======  ==========  ===========
-tt      9.10        7.64
-ss      15.59       12.19
-ff      5.83        5.16
-sf      9.34        7.75
-fs      9.41        7.87
-======  ==========  ===========
-
-Every read, the one with CEN rising at its hold
-time included, returned its word. At Vmax 1.32 V the write released its wordline 2.59 ns (sf) and 4.45 ns (ss)
-before precharge or WE, and the driven bitline led the wordline by 1.92 ns (sf) and 3.42 ns (ss).
-
-A development run of the same bench at ss, 0 C (``signoff sim signoff/sram.toml access --corner ss``, 05:52 UTC on
-2026-12-23, extracted core, started from a solved operating point) gave 14.73 ns, against the CI run's 15.59 ns from
-the set start. No ss run on the schematic cell_block was finished in this round, so the wiring's share of the
-access is not measured. The block's own VMC settling after RD is 4.91 ns at ss on the extraction against 2.95 ns on
-the schematic (signoff/cell_block.toml), and the selector's weak internal nodes (the level shifter's output
-pull-up and the Va header enable) carry most of the difference.
-
-Standby switch
---------------
-
-Standby bench of the CI run of commit a9f7440, with the VAP domain's load (the ss run stopped at its first time
-point and is not listed):
-
-======  ============  ===============  ================  ==================
-Corner  wake_ns       sleep_delay_ns   header_off_nA     switch standby nA
-======  ============  ===============  ================  ==================
-tt      6.59          23.20            0.17              0.57
-ff      4.43          12.77            1.59              8.75
-sf      7.13          21.15            0.34              0.66
-fs      7.17          24.20            0.35              2.82
-======  ============  ===============  ================  ==================
-
-The ss run's operating point failed with every node NaN. With the standby state given as a starting guess
-(.nodeset on VAP, SLEEP and the header gate; see Design failures, Standby), the development run
-``signoff sim signoff/sram.toml standby`` gave at ss, 0 C: wake 11.56 ns (limit 20), sleep delay 44.17 ns,
-header off current 0.027 nA, switch standby current 0.23 nA and 0.35 mV of SLEEP while BUSY held it (limit 50).
-The same run met every standby row at the other four corners.
+Not taken: an operating-point start with every latch held (it removed the start kick but cost 86 to 104 s a run
+and did not remove the NaN stops), trtol at its default in the pattern, retention and power-up sequence decks
+(each stopped), trtol=3 in the pattern (under a tenth fewer timepoints), reltol 3e-4 and 1e-3 (the access deck
+stopped), and step caps of 5 and 10 ns in the access and standby decks (each stopped). doc/failures.rst gives the
+figures. The read release and the retention checkerboard change figures by design and are listed with their
+rows.
