@@ -139,18 +139,22 @@ def first_crossing_s(time, values, level, start_s, rising, stop_s=None):
     return None
 
 
+def wordline_closed_s(waves, edge_ns):
+    """The access's start and the time its local wordline, once risen past half of Va, fell below 0.1 V (or None)."""
+    start = edge_ns * 1e-9
+    risen = crossing_s(waves, "v(xdut.b1_lwl15)", start, None, rising=True)
+    if risen is None:
+        raise ReadoutError(f"the local wordline never rose after {edge_ns:g} ns")
+    return start, first_crossing_s(waves["time"], waves["v(xdut.b1_lwl15)"], RELEASE_LEVEL_V, risen, rising=False)
+
+
 def write_release_ns(waves, edge_ns):
     """Time from the local wordline falling below 0.1 V to the earlier of precharge on and WE off.
 
     Taken on the write whose clock rises at edge_ns. Negative means the bitlines were let go while the
     wordline was still up.
     """
-    time = waves["time"]
-    start = edge_ns * 1e-9
-    risen = crossing_s(waves, "v(xdut.b1_lwl15)", start, None, rising=True)
-    if risen is None:
-        raise ReadoutError(f"the local wordline never rose after {edge_ns:g} ns")
-    fallen = first_crossing_s(time, waves["v(xdut.b1_lwl15)"], RELEASE_LEVEL_V, risen, rising=False)
+    start, fallen = wordline_closed_s(waves, edge_ns)
     precharge = crossing_s(waves, "v(xdut.pchb1)", start + 1e-9, None, rising=False)
     write_off = crossing_s(waves, "v(xdut.we1)", start + 1e-9, None, rising=False)
     if None in (fallen, precharge, write_off):
@@ -165,11 +169,7 @@ def read_release_ns(waves, edge_ns):
     come within 30 mV. Negative means the read cell saw the conventional read condition with its word open.
     """
     time = waves["time"]
-    start = edge_ns * 1e-9
-    risen = crossing_s(waves, "v(xdut.b1_lwl15)", start, None, rising=True)
-    if risen is None:
-        raise ReadoutError(f"the local wordline never rose after {edge_ns:g} ns")
-    fallen = first_crossing_s(time, waves["v(xdut.b1_lwl15)"], RELEASE_LEVEL_V, risen, rising=False)
+    start, fallen = wordline_closed_s(waves, edge_ns)
     threshold = waves["v(vmax)"] - VMC_DROP_V
     boosted = first_crossing_s(time, waves["v(xdut.b1_vmc)"], threshold, start, rising=True)
     if boosted is None:

@@ -87,7 +87,15 @@ Whole-macro runs stopped by the solver
        at 304.1 ns at the default trtol, 4.1 ns after a clock fall, and three of the 50 power-up samples at ss
        stopped with a 20 ns step cap. Every whole-macro deck steps with trtol=1 again, and the access and activity
        savings of item 13 are withdrawn. One power-up sequence sample at tt (sample 2) stops at 458.5 ns with
-       trtol=1 as well (next note).
+       trtol=1 as well, at the end of the Va ramp as VAOK rises. From that run folder, maxord=1 and reltol=1e-5
+       each ran for 20 minutes without stopping and were then ended unfinished, so the row is listed in
+       signoff/pending.
+   16. In the clean-clone CI run of commit 6a18044 the pattern at sf, Vmax 1.32 V, 0 C stopped at 222.2 ns with
+       trtol=1, 17 ns after CEN fell to wake the macro from the first standby cycle; the same deck had run through
+       before the standby and power-up repairs. From that run folder, trtol=0.5 (4240 timepoints) and
+       reltol=1e-5 (6888 timepoints) each ran past the stop to 400 ns, where the trials were ended; maxord=1 was
+       stopped unfinished. No pattern deck has been run to its end with either setting, so the row is listed in
+       signoff/pending.
 
 Supply current above its limit
    The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut
