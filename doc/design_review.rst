@@ -181,7 +181,10 @@ Third review
 ------------
 
 The third review read the landed macro with its drawn core and gated periphery. Findings 19 and 20 belong to the
-fail-bit model, which is not built yet, so their cover is listed in signoff/pending under ``model``.
+fail-bit model, which is not built yet, so their cover is listed in signoff/pending under ``model``. The review also
+noted that the retention run stored two words only, so its floating bitlines settled at their best case. The run now
+stores a checkerboard in every row of both blocks, so every column holds both values, and retention_leakage holds
+that figure.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +239,7 @@ fail-bit model, which is not built yet, so their cover is listed in signoff/pend
      - The wordline-driver bench fed VWL from a source through 200 ohm
      - medium
      - VWL comes from a supply_selector in the bench
-     - wordline_rise, rerun as its fourth attempt (missed, out_of_reach, in signoff/pending)
+     - wordline_rise, rerun as its fourth attempt (missed, in signoff/pending)
    * - 27
      - The read wordline stayed open about 7 ns after VMC and precharge had let go
      - high

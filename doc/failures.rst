@@ -133,8 +133,9 @@ Wordline rise above its limit
       description, gives 1.728 ns (0.964 nA as rebuilt, not the 0.782 nA recorded), and XPD's n-well on VWL
       1.317 ns at 2.71 nA. Sweeps of XPD, the shifter stack and the release devices stayed between 1.46 and
       1.57 ns at ss within the idle limit. The cause is XPD's weak drive in the read together with the VWL droop
-      and one buf_4 driving 16 WLEN inputs. The row keeps its four records as out_of_reach and stays in
-      signoff/pending.
+      and one buf_4 driving 16 WLEN inputs. The row stays in signoff/pending. The four records were first given as
+      the row's out_of_reach text, which signoff reads as the names of record files, so the CI run of commit
+      6a18044 ended in an error on that row and the three rows with such text lost it.
 
 Read wordline open after the chain ended
    With VWL at Va, the shifter loads of the wordline driver (n-wells on Vmax) were below threshold, so HIGHB took

@@ -436,3 +436,39 @@ and did not remove the NaN stops), trtol at its default in the pattern, retentio
 stopped), and step caps of 5 and 10 ns in the access and standby decks (each stopped). doc/failures.rst gives the
 figures. The read release and the retention checkerboard change figures by design and are listed with their
 rows.
+
+Per-bench cost of the clean-clone CI run of commit 6a18044 (started 04:05 UTC on 2026-12-24), from its run
+folders by `python3 -m benches.runtimes build/signoff/sram`, taken while the two planted-fault reruns of the access
+deck were still running, so their two access runs are counted to that point. Other runs shared the machine during
+the first 40 minutes, which lengthens the pattern runs.
+
+::
+
+    ========================  =====  ===========  ============
+    Bench                     Runs   CPU minutes  Longest, min
+    ========================  =====  ===========  ============
+    pattern                       6        208.0         45.86
+    access                       14        171.0         16.80
+    pattern_ao                    2         79.7         41.84
+    sensemargin                 120         75.2          0.86
+    powerup                      50         29.1          0.91
+    va_ramp                      10         25.7          2.82
+    activity                      1         20.1         20.14
+    saoffset                    150         18.6          0.20
+    addressing                    1         17.0         16.99
+    powerup_sequence              2         16.2         13.04
+    standby                       5         14.7          3.06
+    retention                     1         14.0         13.98
+    vadet                        55          5.6          0.13
+    wm                          630          4.0          0.01
+    rnm                         300          2.1          0.01
+    latch                         5          1.8          0.47
+    wldrv                        10          0.9          0.13
+    iread                        60          0.2          0.01
+    sa                            5          0.2          0.05
+    sel                           5          0.2          0.05
+    ls                           10          0.0          0.01
+    wdrv                          5          0.0          0.01
+    pch                           5          0.0          0.01
+    all                        1452        704.5         45.86
+    ========================  =====  ===========  ============

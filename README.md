@@ -7,6 +7,49 @@ wordline stays at Va, and its local wordline rises to Vmax through a level shift
 at Va. The load n-well always sits at Vmax. An assist-off pin runs the array conventionally at Va, so a production
 tester can screen weak cells at stepped Va.
 
+## Results
+
+The figures below were printed by one run of `.ci/run` on a clean clone of commit 6a18044 with an empty HOME, on
+2026-12-24 (started 04:05 UTC). That run ended in an error on three rows whose out_of_reach text signoff reads as
+file names, and that text has since been taken out, with no other change to a row, bench or circuit. "Extracted" means that the whole-macro bench
+simulated cell_block from its Magic extraction. Other figures come from the schematic at Va 0.7 V. A row's figure is
+its worst case over the corners and samples that it names, and every row that failed is in `signoff/pending`.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| function_typical, tt | 0 bits | 0 bits (extracted) | met |
+| function_corners, every corner | 0 bits | 0 bits at tt, ss, ff, fs; the sf run stopped at 222.2 ns | **not measured**, pending |
+| function_0v6 (stretch), Va 0.6 V, tt | 0 bits | 0 bits (extracted) | met |
+| read_access, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 15.46 ns at ss, 0 C (extracted) | met |
+| read_noise_margin, mean − 3 sigma | at least 100 mV | 302.9 mV (fs, 70 C) | met |
+| write_margin, mean − 3 sigma | at least 100 mV | 322.8 mV (ss, 0 C, Vmax 1.08 V) | met |
+| retention_leakage, checkerboard in every row, ff, 70 C | at most 1 nA a bit | 0.683 nA a bit (extracted, 0 bits wrong after the wake) | met |
+| supply_current, 10 MHz, tt | at most 15 uA | 13.90 uA (extracted) | met |
+| startup_vmax_current, 10 samples a corner | at most 1 uA | 0.065 uA | met |
+| read_release, every corner, 0 and 70 C | at least 0 ns | 1.56 ns at ff, 70 C; 5.02 ns at ss, 0 C (extracted) | met |
+| write_release and write_lead, Vmax 1.32 V | at least 0 ns | write_release 2.49 ns, write_lead 1.92 ns, both at sf (extracted) | met |
+| wake_time to BUSY's reset at the flip-flops, ss | at most 20 ns | 15.94 ns (published CEN setup 17 ns) | met |
+| wake_clock_taken, clock 17 ns after CEN, ss | BUSY rises | BUSY rose | met |
+| va_detect_rearm and va_detect_rearm_hold, 10 samples a corner | 100 mV, 30 mV | VAOK 0.0044 mV after Va falls, rails 0.015 mV above Va on the second ramp; release Va 0 to 0.30 V | met |
+| assist_off_rails and assist_off_function, tt | 30 mV, 0 bits | 28.63 mV, 0 bits (extracted) | met |
+| assist_off_power_on, 2 samples a corner | AOR low | AOR low in all 10 runs | met |
+| ramp_rail_excursion, 2 samples a corner | at most 30 mV | 1049 mV at ff | **missed**, pending |
+| powerup_sequence, 2 samples, tt | 0 bits | 0 bits in sample 1; sample 2 stopped at 458.5 ns | **not measured**, pending |
+| wordline_rise, VWL from a supply_selector | at most 1 ns | 1.477 ns at ss, Vmax 1.32 V | **missed**, pending |
+| sense_resolve_pos and _neg, ss | at most 1 ns | 1.20 and 1.28 ns | **missed**, pending |
+| every other project row (signoff/sram.toml) | | addressing 0 wrong wordlines; write_margin_conventional 179.9 mV; sleep_delay 11.97 ns at ff; header_off_leakage 1.59 nA; wordline_driver_idle 0.74 nA; sense_split, sense_read, sense_offset, the latch, selector, shifter, precharge and write-driver rows, all as listed by the run | met |
+| cell_block DRC, LVS and vmc_settle (signoff/cell_block.toml) | clean, 5 ns | no violation, 828 devices and 40 ports match, 4.91 ns | met |
+
+CI cost: the spec check of signoff/sram.toml took 6434 s (107 minutes) of wall time on 8 cores, and the run folders add up to about 700 minutes of one core. The per-bench table of that run is in doc/measurements.rst (CI cost). The aim of at most 200 CPU
+minutes, no run over 25 minutes and under 40 minutes on 8 cores is missed, and so is the 240 CPU-minute bound that a
+2-core machine needs: the NaN Newton stops still force trtol=1 on every whole-macro deck (doc/failures.rst,
+"Whole-macro runs stopped by the solver"), and the new rows added the va_ramp and vadet runs. Every row, corner,
+sample and fault was kept.
+
+The rows of the fail-bit model and the self-test, two planted faults and the datasheet are not built yet and stand in
+`signoff/pending`. The wordline driver's read fall is now 0.71 to 2.07 ns against 1.42 to 2.82 ns for the write fall
+over the five corners, so the read's wordline closes 5.02 ns (ss, 0 C) before the assist and precharge let go.
+
 Every circuit is hand-written SPICE in `cells/`, one block a file, with the reason for each size beside the device.
 The array is 16 rows by 16 columns in two column blocks of eight, and a word is one row of one block. The cell array
 of each block and its supply selector (cell_block) is drawn by `layout/core.py` with klayout.db, and the macro's
@@ -40,61 +83,6 @@ benches simulate it from its extraction.
 In standby (CEN high) the control, row decoder, sense amplifiers and the write drivers' data inverters lose their
 rail VAP, the bitlines float, and only the cells, the wordline drivers, the selectors, va_detect, the standby
 switch, the output latch and the ASSIST_OFF register draw current.
-
-## Results
-
-The figures below were printed by one run of `.ci/run` on a clean clone of commit 2c5ee8c with an empty HOME, on
-2026-12-23 (started 18:37 UTC). "Extracted" means that the whole-macro bench simulated cell_block from its Magic
-extraction, with the estimated wire outside the block. Other figures come from the schematic at Va 0.7 V. A row's
-figure is its worst case over the corners and samples that it names. signoff/cell_block.toml ended in
-`SIGNOFF PASS cell_block`, and signoff/sram.toml in `SIGNOFF OPEN sram (not signed off): 1 passed; open: spec`:
-42 of its 52 spec items passed, and the ten that failed are all in signoff/pending (three missed limits and seven
-rows whose model or self-test is not built yet). The planted fault of an early WE release was caught by
-write_release, and the access gate drawn at the kit minimum by the LVS of cell_block. `.ci/run` exited 0 after 108 minutes (694 CPU minutes on 8 cores), against the 30 minutes it aims at.
-
-The solver stops that had left rows unmeasured in earlier runs were Newton iterations that went NaN, and the
-truncation factor trtol=1 in the whole-macro decks took the runs through them (doc/failures.rst, "Whole-macro runs
-stopped by the solver", items 9 and 10). Development runs made before that CI run, with the same decks, are
-described in doc/failures.rst and doc/measurements.rst; the pattern run at ss with Va 0.6 V, outside every row, read
-36 bits wrong.
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| function_typical: checkerboard and inverse with standby cycles, tt | 0 bits | 0 bits (extracted) | met |
-| function_corners: the same at all five corners | 0 bits | 0 bits at every corner (extracted) | met |
-| function_0v6 (stretch): the same at Va 0.6 V, tt | 0 bits | 0 bits (extracted) | met |
-| read_access: clock to Q, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 15.45 ns at ss, 0 C (extracted) | met |
-| read_noise_margin: mean − 3 sigma | at least 100 mV | 302.9 mV (fs, 70 C) | met |
-| write_margin: mean − 3 sigma, sweep from Va | at least 100 mV | 322.8 mV (ss, 0 C, Vmax 1.08 V) | met |
-| retention_leakage: ff, 70 C, Vmax 1.32 V | at most 1 nA a bit | 0.625 nA a bit (extracted; 1.77 mV of bitline drift at the end, both words read right) | met |
-| supply_current: 10 MHz reads and writes, CEN low, tt | at most 15 uA | 14.52 uA (averaged after the wake) | met |
-| startup_vmax_current: Va at 0 V, 10 samples a corner | at most 1 uA | 0.061 uA at tt | met |
-
-The project's own rows:
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| access_reads: bits read wrong, the last read with CEN rising at its hold time, every corner at 0 and 70 C | 0 bits | 0 bits (extracted) | met |
-| write_release: Vmax 1.32 V, sf and ss | at least 0 ns | 2.56 ns at sf (extracted) | met |
-| write_lead: Vmax 1.32 V, sf and ss | at least 0 ns | 1.93 ns at sf (extracted) | met |
-| addressing: wrong local wordlines over all 32 addresses, tt | 0 | 0 | met |
-| write_margin_conventional: Va = Vmax = 1.08 V, sf, mean − 3 sigma | at least 100 mV | 179.9 mV | met |
-| wake_time: CEN to VAP within 5% and BUSY's reset released, ss | at most 20 ns | 11.56 ns | met |
-| sleep_delay: ff and fs | at least 5 ns | 12.77 ns at ff | met |
-| header_off_leakage: ff | at most 2 nA | 1.59 nA | met |
-| wordline_driver_idle: ff | at most 0.8 nA | 0.71 nA | met |
-| wordline_rise: Vmax 1.32 V | at most 1 ns | 1.21 ns at ss | **missed**, pending |
-| output_latch_leakage: ff | at most 1 nA a bit | 0.70 nA | met |
-| assist_off_function: tt | 0 bits | 0 bits (extracted) | met |
-| assist_off_rails: tt | at most 30 mV | 28.46 mV (extracted) | met |
-| assist_off_conventional: Va = Vmax = 1.08 V, sf | 0 bits | 0 bits (extracted) | met |
-| powerup_sequence: Vmax, then Va, then a write and a read of each block | 0 bits | 0 bits in both samples (extracted) | met |
-| vmc_settle (signoff/cell_block.toml): RD to VMC within 30 mV of Vmax | at most 5 ns | 4.91 ns at ss (extracted) | met |
-| cell_block DRC and LVS | clean | no violation, 828 devices and 40 ports match, 2354.6 um2 | met |
-
-The whole-macro runs start with the cells and rails set and no operating point, and take steps with trtol=1
-(doc/failures.rst, "Whole-macro runs stopped by the solver"). The assist-off rail readout took the first instants, where the selectors' gates are still
-settling, so it leaves the first period out.
 
 ## Use
 
