@@ -10,8 +10,10 @@ tester can screen weak cells at stepped Va.
 ## Results
 
 The figures below were printed by one run of `.ci/run` on a clean clone of commit 6a18044 with an empty HOME, on
-2026-12-24 (started 04:05 UTC). That run ended in an error on three rows whose out_of_reach text signoff reads as
-file names, and that text has since been taken out, with no other change to a row, bench or circuit. "Extracted" means that the whole-macro bench
+2026-12-24 (started 04:05 UTC). That run ended `SIGNOFF FAIL sram`: two rows whose runs stopped (function_corners at sf, powerup_sequence sample 2) were
+not yet in signoff/pending, and three rows carried out_of_reach text that signoff reads as file names. Both have
+been mended since (the two rows are now pending, the text is gone), with no change to a row, bench or circuit, and no
+full run has checked that. cell_block ended `SIGNOFF PASS`. "Extracted" means that the whole-macro bench
 simulated cell_block from its Magic extraction. Other figures come from the schematic at Va 0.7 V. A row's figure is
 its worst case over the corners and samples that it names, and every row that failed is in `signoff/pending`.
 
@@ -40,7 +42,7 @@ its worst case over the corners and samples that it names, and every row that fa
 | every other project row (signoff/sram.toml) | | addressing 0 wrong wordlines; write_margin_conventional 179.9 mV; sleep_delay 11.97 ns at ff; header_off_leakage 1.59 nA; wordline_driver_idle 0.74 nA; sense_split, sense_read, sense_offset, the latch, selector, shifter, precharge and write-driver rows, all as listed by the run | met |
 | cell_block DRC, LVS and vmc_settle (signoff/cell_block.toml) | clean, 5 ns | no violation, 828 devices and 40 ports match, 4.91 ns | met |
 
-CI cost: the spec check of signoff/sram.toml took 6434 s (107 minutes) of wall time on 8 cores, and the run folders add up to about 700 minutes of one core. The per-bench table of that run is in doc/measurements.rst (CI cost). The aim of at most 200 CPU
+CI cost: the whole `.ci/run` took 122.7 minutes of wall time and 704 CPU minutes (42068 s user, 196 s system, by /usr/bin/time) on 8 cores, against 110 minutes and 683 CPU minutes in the review's run of 95e85a0. Other runs of ours shared the machine for its first 40 minutes. The spec check of signoff/sram.toml took 6434 s and the planted-fault reruns 902 s. The per-bench table of that run is in doc/measurements.rst (CI cost). The aim of at most 200 CPU
 minutes, no run over 25 minutes and under 40 minutes on 8 cores is missed, and so is the 240 CPU-minute bound that a
 2-core machine needs: the NaN Newton stops still force trtol=1 on every whole-macro deck (doc/failures.rst,
 "Whole-macro runs stopped by the solver"), and the new rows added the va_ramp and vadet runs. Every row, corner,
