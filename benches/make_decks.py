@@ -120,14 +120,14 @@ def initial_state(operations, path="XDUT.", background=lambda block, row: 0):
     return [".ic"] + lines + [""]
 
 
-def readout_deck(title, operations, data_file, assist_off=False, extra=None, options=STIFF_OPTIONS):
+def readout_deck(title, operations, data_file, assist_off=False, extra=None):
     """extra: (file name, vectors) of internal nodes written beside the Q waveforms."""
     stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     extra_file, extra_vectors = extra if extra else (None, "")
     lines = [title, GENERATED] + supplies() + stimulus_and_macro(operations, assist_off)
     lines += initial_state(operations)
-    lines += [".control", options, f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
+    lines += [".control", STIFF_OPTIONS, f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
               f"tran {STEP} {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data_file} v(CLK) v(VA) {saved}"]
     if extra_file:
@@ -273,8 +273,6 @@ def powerup_sequence_deck():
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata powerup.txt v(CLK) v(VA) {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
 
 
 def addressing_deck():
