@@ -96,6 +96,24 @@ Whole-macro runs stopped by the solver
        reltol=1e-5 (6888 timepoints) each ran past the stop to 400 ns, where the trials were ended; maxord=1 was
        stopped unfinished. No pattern deck has been run to its end with either setting, so the row is listed in
        signoff/pending.
+   17. The NaN traced to its source. A throwaway preload library (kept outside the project) wrapped the PSP model's
+       evaluation and reported every instance whose terminal voltages left -3 to 4 V or whose currents came back
+       NaN, on the access deck at ss, 0 C, Vmax 1.08 V with trtol at its default and a 5 ns step cap (it stops at
+       26.76 ns in under a minute). The last accepted point was 26.76 ns after steps of 2.3, 2.7 and 3.0 ns while
+       the macro settles from its uic start; the next attempt, a 3.65 ns step to 30.41 ns, ran about 17 Newton
+       iterations in which the internal stack nodes of the control's kit flip-flops on VAP (BUSY, ACC, RD, WR and
+       WE registers) went to about +10 and -12 V, then to 1e6 V, and the PSP evaluation at those voltages returned
+       NaN. The PSP model, loaded through OSDI, limits no junction or gate step in Newton, as the built-in SPICE
+       MOSFET models do. ngspice's OSDI load, read in its source, evaluates each device at the last Newton iterate
+       (CKTrhsOld) and has no step prediction, and its transient loop does not reset that iterate when it cuts a
+       step after a failed Newton solve, so every retry starts from the NaN solution: that is why no smaller step
+       recovers. itl4=30 and 100 and removing the precharge equaliser (the first instance trapped on a square
+       root of a negative number) stopped at the same point. So the stops come from Newton diverging on a long
+       step across an internal switching event, not from a node without a DC path or a mid-rail input. trtol=1
+       works by keeping steps short; a step cap does the same at less cost: the same deck with trtol at its
+       default and a 0.5 ns cap (tran 1n 700n 0 0.5n) ran its whole 700 ns in 3722 timepoints and 431 s on one
+       core, and with a 0.25 ns cap in 4577 timepoints and 486 s, against 4952 timepoints with trtol=1 (Measurements,
+       Solver tolerance). It has been run at that one corner only, so it is not taken yet.
 
 Supply current above its limit
    The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut

@@ -421,6 +421,13 @@ same commit at 1e-4:
      - ss sample 1: 14 transients, 4.6 s
      - 12 transients, 3.8 s
      - offset 2.2705 mV both
+   * - Access at the default trtol with a 0.5 ns step cap (trial, not taken)
+     - access, ss, 0 C, Vmax 1.08 V, trtol=1, 1 ns cap: 4952 timepoints; access 15.460 ns, write_release
+       3.7585 ns, write_lead 3.1179 ns, read_release 5.0244 ns, 0 bits (signoff sim, 24 Dec, 09:25 UTC, five
+       runs sharing the machine)
+     - 3722 timepoints, 431 s on one core; with a 0.25 ns cap 4577 timepoints, 486 s
+     - 0.5 ns cap: access 15.598 ns (+0.9%), write_release 3.8169 ns (+1.6%), write_lead 3.1075 ns (-0.3%),
+       read_release 5.0642 ns (+0.8%), 0 bits; 0.25 ns cap: 15.577, 3.8185, 3.1125, 5.0695 ns, 0 bits
    * - Sense margin with its registers and keepers set
      - ss, 0 C, sample 1: 2537 iterations
      - 2290 iterations, no time saved that could be measured
@@ -436,6 +443,9 @@ and did not remove the NaN stops), trtol at its default in the pattern, retentio
 stopped), and step caps of 5 and 10 ns in the access and standby decks (each stopped). doc/failures.rst gives the
 figures. The read release and the retention checkerboard change figures by design and are listed with their
 rows.
+
+The step-cap trial is within the 2% bound at the one corner run, but the default trtol stopped the same deck once
+before (doc/failures.rst, whole-macro runs stopped by the solver, item 15), so it waits for a run at every corner of the access and pattern decks.
 
 Per-bench cost of the clean-clone CI run of commit 6a18044 (started 04:05 UTC on 2026-12-24), from its run
 folders by `python3 -m benches.runtimes build/signoff/sram`, taken while the two planted-fault reruns of the access
