@@ -113,7 +113,9 @@ Whole-macro runs stopped by the solver
        works by keeping steps short; a step cap does the same at less cost: the same deck with trtol at its
        default and a 0.5 ns cap (tran 1n 700n 0 0.5n) ran its whole 700 ns in 3722 timepoints and 431 s on one
        core, and with a 0.25 ns cap in 4577 timepoints and 486 s, against 4952 timepoints with trtol=1 (Measurements,
-       Solver tolerance). It has been run at that one corner only, so it is not taken yet.
+       Solver tolerance). The power-up sequence deck (tt, sample 2) with trtol at its default and
+       the 0.5 ns cap stopped at 432.1 ns, earlier than with trtol=1 (458.5 ns), so a cap alone does not keep
+       the Newton iteration from diverging and the change is not taken.
 
 Supply current above its limit
    The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut
