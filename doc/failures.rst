@@ -114,7 +114,8 @@ Whole-macro runs stopped by the solver
        default and a 0.5 ns cap (tran 1n 700n 0 0.5n) ran its whole 700 ns in 3722 timepoints and 431 s on one
        core, and with a 0.25 ns cap in 4577 timepoints and 486 s, against 4952 timepoints with trtol=1 (Measurements,
        Solver tolerance). The power-up sequence deck (tt, sample 2) with trtol at its default and
-       the 0.5 ns cap stopped at 432.1 ns, earlier than with trtol=1 (458.5 ns), so a cap alone does not keep
+       the 0.5 ns cap stopped at 432.1 ns, earlier than with trtol=1 (458.5 ns), and the pattern at sf, Vmax 1.32 V, 0 C with the
+       same settings passed the 222.2 ns stop of trtol=1 but stopped at 717.2 ns, so a cap alone does not keep
        the Newton iteration from diverging and the change is not taken.
 
 Supply current above its limit

@@ -9,13 +9,12 @@ tester can screen weak cells at stepped Va.
 
 ## Results
 
-The figures below were printed by one run of `.ci/run` on a clean clone of commit 6a18044 with an empty HOME, on
-2026-12-24 (started 04:05 UTC). That run ended `SIGNOFF FAIL sram`: two rows whose runs stopped (function_corners at sf, powerup_sequence sample 2) were
-not yet in signoff/pending, and three rows carried out_of_reach text that signoff reads as file names. Both have
-been mended since (the two rows are now pending, the text is gone), with no change to a row, bench or circuit, and no
-full run has checked that. cell_block ended `SIGNOFF PASS`. "Extracted" means that the whole-macro bench
-simulated cell_block from its Magic extraction. Other figures come from the schematic at Va 0.7 V. A row's figure is
-its worst case over the corners and samples that it names, and every row that failed is in `signoff/pending`.
+The figures below were printed by one run of `.ci/run` on a clean clone of commit 4e2511c with an empty HOME, on
+2026-12-24 (started 10:55 UTC). That run ended `SIGNOFF OPEN sram` (every failed row is in `signoff/pending`) and
+`SIGNOFF PASS cell_block`. No circuit, bench or row changed since commit 6a18044, whose run gave the figures of the
+table; the later commits changed documents, the pending reasons and the deck writer's unused parameter only.
+"Extracted" means that the whole-macro bench simulated cell_block from its Magic extraction. Other figures come from
+the schematic at Va 0.7 V. A row's figure is its worst case over the corners and samples that it names.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -42,10 +41,14 @@ its worst case over the corners and samples that it names, and every row that fa
 | every other project row (signoff/sram.toml) | | addressing 0 wrong wordlines; write_margin_conventional 179.9 mV; sleep_delay 11.97 ns at ff; header_off_leakage 1.59 nA; wordline_driver_idle 0.74 nA; sense_split, sense_read, sense_offset, the latch, selector, shifter, precharge and write-driver rows, all as listed by the run | met |
 | cell_block DRC, LVS and vmc_settle (signoff/cell_block.toml) | clean, 5 ns | no violation, 828 devices and 40 ports match, 4.91 ns | met |
 
-CI cost: the whole `.ci/run` took 122.7 minutes of wall time and 704 CPU minutes (42068 s user, 196 s system, by /usr/bin/time) on 8 cores, against 110 minutes and 683 CPU minutes in the review's run of 95e85a0. Other runs of ours shared the machine for its first 40 minutes. The spec check of signoff/sram.toml took 6434 s and the planted-fault reruns 902 s. The per-bench table of that run is in doc/measurements.rst (CI cost). The aim of at most 200 CPU
-minutes, no run over 25 minutes and under 40 minutes on 8 cores is missed, and so is the 240 CPU-minute bound that a
-2-core machine needs: the NaN Newton stops still force trtol=1 on every whole-macro deck (doc/failures.rst,
-"Whole-macro runs stopped by the solver"), and the new rows added the va_ramp and vadet runs. Every row, corner,
+CI cost: the whole `.ci/run` of 4e2511c took 106.9 minutes of wall time and 654 CPU minutes (39084 s user, 174 s
+system, by /usr/bin/time) on 8 cores; pattern 201 CPU minutes over 6 runs (longest 43.4), access 171 over 14,
+pattern_ao 68 over 2, sensemargin 61 over 120, powerup 32 over 50 (`python3 -m benches.runtimes build/signoff/sram`).
+The aim of at most 200 CPU minutes, no run over 25 minutes and under 40 minutes on 8 cores is missed, and so is the
+240 CPU-minute bound that a 2-core machine needs. The NaN stops that force trtol=1 on every whole-macro deck were
+traced to Newton iterations that diverge on long steps in the PSP devices, which ngspice retries from the NaN
+iterate (doc/failures.rst, "Whole-macro runs stopped by the solver", item 17); a step cap with the default trtol
+saved a third of the access deck's time but still stopped two other decks, so it is not taken. Every row, corner,
 sample and fault was kept.
 
 The rows of the fail-bit model and the self-test, two planted faults and the datasheet are not built yet and stand in
