@@ -445,8 +445,9 @@ figures. The read release and the retention checkerboard change figures by desig
 rows.
 
 The step-cap trial is within the 2% bound at the one corner run, but the default trtol stopped the same deck once
-before (doc/failures.rst, whole-macro runs stopped by the solver, item 15), and the power-up sequence deck (tt, sample 2) with the same settings stopped at 432.1 ns and the pattern at sf, Vmax 1.32 V, 0 C at 717.2 ns, so it is not
-taken.
+before (doc/failures.rst, whole-macro runs stopped by the solver, item 15), and the power-up sequence deck (tt,
+sample 2) with the same settings stopped at 432.1 ns and the pattern at sf, Vmax 1.32 V, 0 C at 717.2 ns, so it is
+not taken.
 
 Per-bench cost of the clean-clone CI run of commit 6a18044 (started 04:05 UTC on 2026-12-24), from its run
 folders by `python3 -m benches.runtimes build/signoff/sram`, taken while the two planted-fault reruns of the access

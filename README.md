@@ -11,8 +11,8 @@ tester can screen weak cells at stepped Va.
 
 The figures below were printed by one run of `.ci/run` on a clean clone of commit 4e2511c with an empty HOME, on
 2026-12-24 (started 10:55 UTC). That run ended `SIGNOFF OPEN sram` (every failed row is in `signoff/pending`) and
-`SIGNOFF PASS cell_block`. No circuit, bench or row changed since commit 6a18044, whose run gave the figures of the
-table; the later commits changed documents, the pending reasons and the deck writer's unused parameter only.
+`SIGNOFF PASS cell_block`, and every figure in the table is that run's (read from its report.json); they equal those
+of the earlier run of 6a18044, since no circuit, bench or row has changed between the two commits.
 "Extracted" means that the whole-macro bench simulated cell_block from its Magic extraction. Other figures come from
 the schematic at Va 0.7 V. A row's figure is its worst case over the corners and samples that it names.
 
