@@ -389,7 +389,74 @@ Every deck runs gear integration with reltol 1e-4. We ran the access bench at ss
 on the decks of commit a9f7440 (extracted core, set start, KLU, node shunts, 1 ns steps), beside the CI run of the
 same commit at 1e-4:
 
-=============  ====================.. list-table::
+=============  =========================================================  ==========================
+reltol         Result                                                     access_ns
+=============  =========================================================  ==========================
+1e-4           finished, no bit read wrong                                15.59 (CI run of a9f7440)
+1e-3           stopped with "time step too small" at 214 ns, in the wake  none
+=============  =========================================================  ==========================
+
+A second 1e-3 run, on a trial netlist with the control's registers clocked through a buffer on VAP, stopped at
+259.8 ns with KLU and at the same time on the sparse solver, while the sparse solver at 1e-4 passed that point.
+Because a run fails at 1e-3, the setting stays at 1e-4. The pattern bench at 1e-3 was started and stopped before it
+ended, so no pattern figures are compared here.
+
+Timing on the extracted core
+----------------------------
+
+The access bench of the CI run of commit a9f7440 simulated cell_block from its extraction. Clock to Q of the reads
+that turn every bit over, Vmax 1.08 V:
+
+======  ==========  ===========
+Corner  0 C, ns     70 C, ns
+======  ==========  ===========
+tt      9.10        7.64
+ss      15.59       12.19
+ff      5.83        5.16
+sf      9.34        7.75
+fs      9.41        7.87
+======  ==========  ===========
+
+Every read, the one with CEN rising at its hold
+time included, returned its word. At Vmax 1.32 V the write released its wordline 2.59 ns (sf) and 4.45 ns (ss)
+before precharge or WE, and the driven bitline led the wordline by 1.92 ns (sf) and 3.42 ns (ss).
+
+A development run of the same bench at ss, 0 C (``signoff sim signoff/sram.toml access --corner ss``, 05:52 UTC on
+2026-12-23, extracted core, started from a solved operating point) gave 14.73 ns, against the CI run's 15.59 ns from
+the set start. No ss run on the schematic cell_block was finished in this round, so the wiring's share of the
+access is not measured. The block's own VMC settling after RD is 4.91 ns at ss on the extraction against 2.95 ns on
+the schematic (signoff/cell_block.toml), and the selector's weak internal nodes (the level shifter's output
+pull-up and the Va header enable) carry most of the difference.
+
+Standby switch
+--------------
+
+Standby bench of the CI run of commit a9f7440, with the VAP domain's load (the ss run stopped at its first time
+point and is not listed):
+
+======  ============  ===============  ================  ==================
+Corner  wake_ns       sleep_delay_ns   header_off_nA     switch standby nA
+======  ============  ===============  ================  ==================
+tt      6.59          23.20            0.17              0.57
+ff      4.43          12.77            1.59              8.75
+sf      7.13          21.15            0.34              0.66
+fs      7.17          24.20            0.35              2.82
+======  ============  ===============  ================  ==================
+
+The ss run's operating point failed with every node NaN. With the standby state given as a starting guess
+(.nodeset on VAP, SLEEP and the header gate; see Design failures, Standby), the development run
+``signoff sim signoff/sram.toml standby`` gave at ss, 0 C: wake 11.56 ns (limit 20), sleep delay 44.17 ns,
+header off current 0.027 nA, switch standby current 0.23 nA and 0.35 mV of SLEEP while BUSY held it (limit 50).
+The same run met every standby row at the other four corners.
+
+Changes for CI cost
+-------------------
+
+Each change below was run on one bench at one corner beside the setting that it would replace. A change is kept
+only where the times stay within 2%, the currents within 3% and no bit changes, and the notes after the table say
+which changes were withdrawn or not taken.
+
+.. list-table::
    :header-rows: 1
    :widths: 28 24 24 24
 
