@@ -181,6 +181,25 @@ def read_release_ns(waves, edge_ns):
     return (min(left, precharge) - fallen) * 1e9
 
 
+def read_end_ns(waves, edge_ns):
+    """Time from the read's clock edge to the last of three: the local wordline below 0.1 V, precharge on, and
+    VMC back within 30 mV of Va.
+
+    Taken on the read whose clock rises at edge_ns. The next access may start its rails only after this, so it
+    is the read's share of the cycle time.
+    """
+    time = waves["time"]
+    start, fallen = wordline_closed_s(waves, edge_ns)
+    boosted = first_crossing_s(time, waves["v(xdut.b1_vmc)"], waves["v(vmax)"] - VMC_DROP_V, start, rising=True)
+    if boosted is None:
+        raise ReadoutError(f"VMC never reached Vmax in the read at {edge_ns:g} ns")
+    returned = first_crossing_s(time, waves["v(xdut.b1_vmc)"], waves["v(va)"] + VMC_DROP_V, boosted, rising=False)
+    precharge = crossing_s(waves, "v(xdut.pchb1)", start + 1e-9, None, rising=False)
+    if None in (fallen, returned, precharge):
+        raise ReadoutError(f"the read at {edge_ns:g} ns did not end")
+    return (max(fallen, returned, precharge) - start) * 1e9
+
+
 def write_lead_ns(waves, edge_ns):
     """Time from the driven bitline falling below 0.1 V to the local wordline passing half of VWL.
 
@@ -288,6 +307,7 @@ def main(argv):
             print(f"write_lead_ns = {write_lead_ns(release, edge):.4f}")
             edge = patterns.clock_edges(patterns.access_operations())[patterns.FAR_READ_INDEX]
             print(f"read_release_ns = {read_release_ns(release, edge):.4f}")
+            print(f"read_end_ns = {read_end_ns(release, edge):.4f}")
     except ReadoutError as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1

@@ -246,4 +246,4 @@ that figure.
      - NSEL-gated release devices in the wordline driver make the read fall faster than the write fall, so the
        chain's end now follows the closed wordline
      - read_release on the access bench at every corner, 0 and 70 C; the read and write falls printed by the
-       wldrv bench
+       wldrv bench; the read's end, at most 20.98 ns after its clock edge (read_end_ns, doc/measurements.rst)

@@ -449,6 +449,31 @@ The ss run's operating point failed with every node NaN. With the standby state 
 header off current 0.027 nA, switch standby current 0.23 nA and 0.35 mV of SLEEP while BUSY held it (limit 50).
 The same run met every standby row at the other four corners.
 
+Read's end and the cycle
+------------------------
+
+The read now holds its chain until the local wordline is below 0.1 V, so the read's end sets its share of the
+cycle. The access bench prints ``read_end_ns``, the time from the far read's clock edge to the last of the
+wordline below 0.1 V, precharge on and VMC back within 30 mV of Va. These figures were read by
+``python3 -m benches.readout access`` from the run folders of the clean-clone CI run of commit 4e2511c (extracted
+core), whose waveforms already held every node that it needs:
+
+===============  ============  ===============  ============
+Corner           access ns     read_release ns  read_end ns
+===============  ============  ===============  ============
+ss, 0 C          15.46         5.02             20.58
+ss, 1.32 V       15.57         5.23             20.98
+ss, 70 C         12.11         3.80             16.34
+tt, 0 C          9.04          2.89             12.37
+sf, 1.32 V       9.29          3.01             12.63
+fs, 0 C          9.35          3.01             12.86
+ff, 70 C         5.12          1.56             7.28
+===============  ============  ===============  ============
+
+Vmax is 1.08 V where it is not given. The read's end is at most 21 ns after its clock edge, so with the 2 ns input
+setup a read fits in 23 ns, well inside the 100 ns cycle of the 10 MHz clock. The read_release margin of 5.02 ns
+at ss, 0 C is the time that the held chain adds after the wordline has closed.
+
 Changes for CI cost
 -------------------
 

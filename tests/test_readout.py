@@ -312,6 +312,24 @@ def test_read_release_negative_when_assist_ends_first():
     assert readout.read_release_ns(read_release_waves(20.0, 13.0, 21.0), 450.0) == pytest.approx(-7.0, abs=0.05)
 
 
+def test_read_end_known_answer():
+    assert readout.read_end_ns(read_release_waves(12.0, 14.0, 15.0), 450.0) == pytest.approx(15.0, abs=0.05)
+
+
+def test_read_end_takes_the_last_event_in_any_order():
+    assert readout.read_end_ns(read_release_waves(12.0, 16.0, 13.0), 450.0) == pytest.approx(16.0, abs=0.05)
+    assert readout.read_end_ns(read_release_waves(12.0, 13.0, 16.0), 450.0) == pytest.approx(16.0, abs=0.05)
+    assert readout.read_end_ns(read_release_waves(20.0, 13.0, 15.0), 450.0) == pytest.approx(20.0, abs=0.05)
+
+
+def test_read_end_fails_when_vmc_stays_up():
+    waves = read_release_waves(12.0, 14.0, 15.0)
+    edge = 450.0
+    waves["v(xdut.b1_vmc)"] = numpy.where(waves["time"] >= (edge + 2.0) * 1e-9, 1.08, VA)
+    with pytest.raises(readout.ReadoutError, match="did not end"):
+        readout.read_end_ns(waves, edge)
+
+
 def test_read_release_fails_when_vmc_never_boosted():
     waves = read_release_waves(12.0, 14.0, 15.0)
     waves["v(xdut.b1_vmc)"][:] = VA
