@@ -51,8 +51,10 @@ iterate (doc/failures.rst, "Whole-macro runs stopped by the solver", item 17); a
 saved a third of the access deck's time but still stopped two other decks, so it is not taken. Every row, corner,
 sample and fault was kept.
 
-The rows of the fail-bit model and the self-test, two planted faults and the datasheet are not built yet and stand in
-`signoff/pending`. The wordline driver's read fall is now 0.71 to 2.07 ns against 1.42 to 2.82 ns for the write fall
+The rows of the fail-bit model and the self-test's stock flow, one planted fault and the datasheet are not built yet
+and stand in `signoff/pending`. The March C- self-test (`rtl/sram_selftest.sv`), its bench around a memory model with
+planted cell faults and its reset test came after that run, and their rows are judged by the command benches
+`selftest` and `selftest_reset`. The wordline driver's read fall is now 0.71 to 2.07 ns against 1.42 to 2.82 ns for the write fall
 over the five corners, so the read's wordline closes 5.02 ns (ss, 0 C) before the assist and precharge let go.
 
 Every circuit is hand-written SPICE in `cells/`, one block a file, with the reason for each size beside the device.
