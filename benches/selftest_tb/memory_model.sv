@@ -22,7 +22,7 @@ module memory_model
   parameter int       AGGRESSOR_BIT = 0,
   parameter int       ALIAS         = 0,     // word that a decoder fault reaches instead of ADDRESS
   parameter bit [7:0] INITIAL       = 8'h55, // content of every word at power-on
-  parameter time      Q_DELAY       = 2ns
+  parameter time      Q_DELAY       = 16ns     // CLK to Q, about the read access at ss, 0 C
 ) (
   input  logic       CLK,
   input  logic       CEN,

@@ -14,7 +14,8 @@ module selftest_case
   parameter int  AGGRESSOR_BIT  = 0,
   parameter int  ALIAS          = 0,
   parameter int  EXPECTED_FIRST = 0,   // fail count of the first run from the power-on content
-  parameter int  EXPECTED_AGAIN = 0    // fail count of a run that follows a finished run
+  parameter int  EXPECTED_AGAIN = 0,   // fail count of a run that follows a finished run
+  parameter bit  SATURATE       = 0    // preset the count near its top in one more run
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -139,10 +140,30 @@ module selftest_case
     @(negedge clk);
 
     // RUNS
-    // Each run flips the mode input halfway, so the first two also change the mode with start.
+    // Each run flips the mode input 100 clocks in, so the first two also change the mode with start.
     run(1'b1, EXPECTED_FIRST, "first run");
     run(1'b1, EXPECTED_AGAIN, "second run");
     run(1'b0, EXPECTED_AGAIN, "third run");
+
+    // SATURATION
+    // The count is preset to 0xff0 before the 0x55 background starts, so a fault with at least 16
+    // wrong bits in that background must leave it at 0xfff.
+    if (SATURATE) begin
+      @(negedge clk);
+      start = 1'b1;
+      @(negedge clk);
+      start = 1'b0;
+      repeat (300) @(negedge clk);
+      force dut.fail_count = 12'hff0;
+      #1 release dut.fail_count;
+      repeat (CLOCK_LIMIT) begin
+        if (done)
+          break;
+        @(negedge clk);
+      end
+      check(done === 1'b1 && fail_count === 12'hfff && pass === 1'b0,
+            $sformatf("saturation run: fail count %0d, expected 4095", fail_count));
+    end
 
     // ABANDONED RUN
     func_cen = 1'b1;
@@ -184,7 +205,7 @@ module selftest_tb;
     rst_n = 1'b1;
   end
 
-  always #10 clk = !clk;
+  always #50 clk = !clk;                 // 10 MHz, the highest clock at Va 0.7 V
 
   // FAULT CASES
   // Every expected count is taken by hand from the six March elements under both backgrounds, with
@@ -256,7 +277,7 @@ module selftest_tb;
 
   // the pair shares one word: the later of the two reads in each of elements 1 to 4 is wrong in all 8 bits, twice
   selftest_case #(.NAME("decoder, address 31 reaches word 0"), .FAULT(DECODER), .ADDRESS(31), .ALIAS(0),
-                  .EXPECTED_FIRST(64), .EXPECTED_AGAIN(64))
+                  .EXPECTED_FIRST(64), .EXPECTED_AGAIN(64), .SATURATE(1))
     case12 (clk, rst_n, failures[12], finished[12]);
 
   // as above, with the block bit lost
@@ -282,7 +303,7 @@ module selftest_tb;
             break;
         end
       end
-      #500us;
+      #2ms;
     join_any
     disable fork;
 
