@@ -93,13 +93,15 @@ switch, the output latch and the ASSIST_OFF register draw current.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and the IHP SG13G2 PDK
 under `$PDK_ROOT`. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means every failure is listed in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. The self-test's flow also needs OpenROAD, Yosys and KLayout on the PATH and
+OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 On a fresh machine, from the project's root:
 
 ```
 make pattern     # the checkerboard at tt, printing the bits read wrong (bit_errors)
 make test        # the tests that CI runs
+make selftest-flow  # the self-test through the stock ihp-sg13g2 flow, printing its routing violations and slack
 ```
 
 `make signoff` runs every check of `signoff/sram.toml` and `signoff/cell_block.toml`, and `.ci/run` is what CI
