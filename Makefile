@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sram.toml
 
-.PHONY: all netlists decks check-generated test pattern selftest-flow signoff clean
+.PHONY: all netlists decks check-generated test pattern selftest-flow confirm signoff clean
 
 all: netlists decks gds
 
@@ -25,6 +25,13 @@ pattern: all
 
 selftest-flow:
 	$(PYTHON) flow/selftest_flow.py
+
+# The whole macro at each mode's modelled minimum Va plus 50 mV, typical, at 1 MHz:
+# make confirm VA_ASSIST=0.65 VA_OFF=0.45
+confirm: all
+	$(if $(and $(VA_ASSIST),$(VA_OFF)),,$(error give VA_ASSIST and VA_OFF in volts))
+	signoff sim $(CONFIG) confirm --corner tt --at vdd=$(VA_ASSIST)
+	signoff sim $(CONFIG) confirm_ao --corner tt --at vdd=$(VA_OFF)
 
 signoff: all
 	signoff run $(CONFIG)

@@ -29,6 +29,8 @@ RETENTION_MAX_STEP = "10n"
 # against the former 5 ns halves the timepoints (doc/measurements.rst, CI cost); a 50 ns cap lost the figure. Three
 # of 50 samples stopped at the default trtol with the 20 ns cap, so this deck keeps trtol=1.
 POWERUP_STEP = "20n"
+# The 1 MHz confirmations idle most of each cycle, so their steps are capped at 2 ns rather than 1 ns.
+CONFIRM_STEP = "2n"
 PINS = ["CLK", "CEN", "WEN"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(8)] + ["ASSIST_OFF"]
 
 
@@ -77,10 +79,10 @@ def supplies():
     return lines
 
 
-def stimulus_and_macro(operations, assist_off=False, macro=None):
+def stimulus_and_macro(operations, assist_off=False, macro=None, period_ns=patterns.PERIOD_NS):
     """macro: the macro's own lines in place of the sram256 instance, for a testbench that meters inside it."""
     lines = ["* STIMULUS", "* Ideal steps feed sg13g2 buffers on the bench supply VA_TB, which give the real edges."]
-    for pin, steps in levels(operations, assist_off).items():
+    for pin, steps in levels(operations, assist_off, period_ns).items():
         lines.append(f"VS_{pin} S_{pin} 0 {pwl(steps)}")
         lines.append(f"XB_{pin} {pin} S_{pin} VA_TB 0 sg13g2_buf_2")
     q = " ".join(f"Q{bit}" for bit in range(8))
@@ -120,15 +122,16 @@ def initial_state(operations, path="XDUT.", background=lambda block, row: 0):
     return [".ic"] + lines + [""]
 
 
-def readout_deck(title, operations, data_file, assist_off=False, extra=None):
+def readout_deck(title, operations, data_file, assist_off=False, extra=None, period_ns=patterns.PERIOD_NS,
+                 step=STEP):
     """extra: (file name, vectors) of internal nodes written beside the Q waveforms."""
-    stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS
+    stop = patterns.scaled(patterns.START_NS + len(operations) * patterns.PERIOD_NS, period_ns)
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     extra_file, extra_vectors = extra if extra else (None, "")
-    lines = [title, GENERATED] + supplies() + stimulus_and_macro(operations, assist_off)
+    lines = [title, GENERATED] + supplies() + stimulus_and_macro(operations, assist_off, period_ns=period_ns)
     lines += initial_state(operations)
     lines += [".control", STIFF_OPTIONS, f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
-              f"tran {STEP} {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step} {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data_file} v(CLK) v(VA) {saved}"]
     if extra_file:
         lines.append(f"wrdata {extra_file} v(VA) {extra_vectors}")
@@ -406,6 +409,13 @@ DECKS = {
         "access bench: reads that turn every Q bit over", patterns.access_operations(), "access.txt",
         extra=("release.txt", "v(XDUT.B1_LWL15) v(XDUT.PCHB1) v(XDUT.WE1) v(XDUT.B1_BL1) v(XDUT.B1_VWL) "
                               "v(XDUT.B1_VMC) v(VMAX)")),
+    "confirm.sp": lambda: readout_deck(
+        "low-Va confirmation: one write and one read of each value in each block, assisted",
+        patterns.confirm_operations(), "confirm.txt", period_ns=patterns.CONFIRM_PERIOD_NS, step=CONFIRM_STEP),
+    "confirm_ao.sp": lambda: readout_deck(
+        "low-Va confirmation: one write and one read of each value in each block, ASSIST_OFF high",
+        patterns.confirm_operations(), "confirm.txt", assist_off=True, period_ns=patterns.CONFIRM_PERIOD_NS,
+        step=CONFIRM_STEP, extra=("rails.txt", "v(XDUT.B0_VMC) v(XDUT.B1_VMC) v(XDUT.B0_VWL) v(XDUT.B1_VWL)")),
     "addressing.sp": addressing_deck,
     "activity.sp": activity_deck,
     "retention.sp": retention_deck,

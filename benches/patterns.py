@@ -124,14 +124,29 @@ def powerup_operations():
                                                  ("read", near, 0x5A), ("read", far, 0xA5)]
 
 
+# The low-Va confirmations run at 1 MHz, because the control's own chain slows by an order of magnitude towards
+# Va 0.4 V.
+CONFIRM_PERIOD_NS = 1000.0
+
+
+def confirm_operations():
+    """One write and one read of each value in the far word of each block."""
+    operations = [("idle",)]
+    for block in (0, 1):
+        where = address(block, LAST_ROW)
+        for data in (0x55, 0xAA):
+            operations += [("write", where, data), ("read", where, data)]
+    return operations
+
+
 def clock_edges(operations, period_ns=PERIOD_NS):
     """Clock rise time in ns of each operation, in order."""
     return [scaled(START_NS + index * PERIOD_NS + CLOCK_RISE_NS, period_ns) for index in range(len(operations))]
 
 
-def reads(operations):
+def reads(operations, period_ns=PERIOD_NS):
     """(clock edge in ns, expected word) of every read."""
-    return [(edge, operation[2]) for edge, operation in zip(clock_edges(operations), operations)
+    return [(edge, operation[2]) for edge, operation in zip(clock_edges(operations, period_ns), operations)
             if operation[0] == "read"]
 
 

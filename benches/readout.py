@@ -77,12 +77,12 @@ def sample_time_s(edge_ns, period_ns=patterns.PERIOD_NS):
     return (edge_ns + patterns.scaled(patterns.SAMPLE_NS - patterns.CLOCK_RISE_NS, period_ns)) * 1e-9
 
 
-def bit_errors(waves, reads):
+def bit_errors(waves, reads, period_ns=patterns.PERIOD_NS):
     """Bits read wrong or not read at all, over every read."""
     errors = 0
     for edge, expected in reads:
         for bit in range(8):
-            if read_bit(waves, bit, sample_time_s(edge)) != (expected >> bit) & 1:
+            if read_bit(waves, bit, sample_time_s(edge, period_ns)) != (expected >> bit) & 1:
                 errors += 1
     return errors
 
@@ -271,7 +271,8 @@ def wrong_wordlines(waves, operations, period_ns=patterns.PERIOD_NS):
 
 
 def main(argv):
-    modes = ("pattern", "assist_off", "access", "addressing", "powerup_sequence", "retention")
+    modes = ("pattern", "assist_off", "access", "addressing", "powerup_sequence", "retention", "confirm",
+             "confirm_ao")
     if len(argv) != 2 or argv[1] not in modes:
         print(f"usage: python3 -m benches.readout {'|'.join(modes)}", file=sys.stderr)
         return 2
@@ -283,6 +284,14 @@ def main(argv):
             if argv[1] == "assist_off":
                 rails = load(folder / "rails.txt", RAIL_COLUMNS)
                 print(f"rail_rise_mv = {rail_rise_mv(rails):.2f}")
+        elif argv[1] in ("confirm", "confirm_ao"):
+            waves = load(folder / "confirm.txt")
+            reads = patterns.reads(patterns.confirm_operations(), patterns.CONFIRM_PERIOD_NS)
+            print(f"bit_errors = {bit_errors(waves, reads, patterns.CONFIRM_PERIOD_NS)}")
+            if argv[1] == "confirm_ao":
+                rails = load(folder / "rails.txt", RAIL_COLUMNS)
+                start = patterns.scaled(patterns.START_NS, patterns.CONFIRM_PERIOD_NS)
+                print(f"rail_rise_mv = {rail_rise_mv(rails, start):.2f}")
         elif argv[1] == "retention":
             operations = patterns.retention_operations()
             waves = load(folder / "retention.txt")

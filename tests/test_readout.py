@@ -335,3 +335,29 @@ def test_read_release_fails_when_vmc_never_boosted():
     waves["v(xdut.b1_vmc)"][:] = VA
     with pytest.raises(readout.ReadoutError, match="never reached Vmax"):
         readout.read_release_ns(waves, 450.0)
+
+
+def test_confirm_sequence_writes_and_reads_each_value_in_each_block():
+    operations = patterns.confirm_operations()
+    accesses = [operation for operation in operations if operation[0] != "idle"]
+    for block in (0, 1):
+        words = {operation[2] for operation in accesses if operation[1] // 16 == block}
+        assert words == {0x55, 0xAA}
+    for index, operation in enumerate(accesses):
+        if operation[0] == "read":
+            assert accesses[index - 1] == ("write", operation[1], operation[2])
+
+
+def test_bit_errors_sample_at_the_slow_period():
+    period = patterns.CONFIRM_PERIOD_NS
+    reads = patterns.reads(patterns.confirm_operations(), period)
+    time = numpy.arange(0.0, (reads[-1][0] + period) * 1e-9, 1e-9)
+    table = {"time": time, "v(va)": numpy.full_like(time, VA)}
+    for bit in range(8):
+        q = numpy.zeros_like(time)
+        for edge, word in reads:
+            # each bit settles 200 ns after its edge, inside the slow cycle but past the 100 ns cycle's sample
+            q[time >= (edge + 200.0) * 1e-9] = VA * ((word >> bit) & 1)
+        table[f"v(q{bit})"] = q
+    assert readout.bit_errors(table, reads, period) == 0
+    assert readout.bit_errors(table, reads) > 0
