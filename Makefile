@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sram.toml
 
-.PHONY: all netlists decks check-generated test pattern signoff clean
+.PHONY: all netlists decks check-generated test pattern model signoff clean
 
 all: netlists decks gds
 
@@ -22,6 +22,9 @@ test:
 
 pattern: all
 	signoff sim $(CONFIG) pattern --corner tt
+
+model:
+	signoff sim -j 1 $(CONFIG) model --corner tt
 
 signoff: all
 	signoff run $(CONFIG)

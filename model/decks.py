@@ -11,14 +11,16 @@ from model import margins
 VMAX = 1.2
 SWEEP_BOTTOM = -0.3
 # DC STEPS
-# The butterfly keeps the one-cell bench's 5 mV step. The write steps by 5 mV instead of 2 mV, which moved the mean
-# write margin of 100 instances by 0.9 mV and its sigma by 0.01 mV at tt, Va 0.4 V, assist off, and halved the run.
+# The butterfly keeps the one-cell bench's 5 mV step. The write steps by 5 mV instead of 2 mV. Side by side at tt,
+# Va 0.4 V, assist off, 100 instances, that moved the mean write margin by 0.9 mV and its sigma by 0.01 mV and cut
+# the sweep from 62 s to 48 s. Single cells moved by up to 29 mV, because a cell that snaps shifts the Newton path of
+# the next points, so only the statistics are taken from these decks.
 BUTTERFLY_STEP = 0.005
 WRITE_STEP = 0.005
 OPTIONS = "option method=gear reltol=1e-4"
-# Gmin and source stepping restart the whole deck from scratch when one cell snaps during the write sweep, and that
-# flips other cells early, by up to 75 mV. The write sweep therefore gets more Newton iterations and no stepping, so
-# that a point that still fails to converge stops the run.
+# When one cell snaps during the write sweep, ngspice falls back on gmin and source stepping, which restart every
+# cell from scratch and can flip cells short of their trip point. The margin decks get more Newton iterations and no
+# stepping instead, so that a point that still fails to converge stops the run.
 MARGIN_OPTIONS = OPTIONS + " itl2=2000 gminsteps=0 srcsteps=0"
 
 # Setting the kit's mismatch sigmas to zero after the corner library leaves every agauss() at its mean.

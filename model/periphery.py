@@ -87,7 +87,7 @@ def periphery_deck(header, netlist, mode, va, vmax=decks.VMAX):
         lines += [f"{row} 0 WLEN0 LWL_{row} VA VWL VMAX 0 wl_driver", f"c_{row} LWL_{row} 0 {LWL_LOAD}"]
     lines += ["", ".control", decks.OPTIONS, "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(SAVED),
-              f"tran {clock / 50:.4e} {stop:.6e}",
+              f"tran {clock / 20:.4e} {stop:.6e}",
               "wrdata periphery.txt " + " ".join(SAVED), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -146,15 +146,20 @@ def paces(header, netlist, mode, va, folder):
 # SEARCH
 
 def lowest_va(passes, low, high, resolution):
-    """Bisection for the lowest Va that passes, with a failing low end and a passing high end."""
-    if not passes(high):
-        raise PeripheryError(f"the periphery does not keep pace even at Va {high:.3f} V")
-    if passes(low):
-        raise PeripheryError(f"the periphery still keeps pace at Va {low:.3f} V, the bottom of the search")
+    """Bisection for the lowest Va that passes, with a failing low end and a passing high end.
+
+    An end is simulated only when the bisection never left it, because a pass or a fail inside the range already
+    bounds it for a periphery that works better at a higher Va.
+    """
+    passed = failed = False
     while high - low > resolution:
         middle = round((low + high) / 2, 4)
         if passes(middle):
-            high = middle
+            high, passed = middle, True
         else:
-            low = middle
+            low, failed = middle, True
+    if not passed and not passes(high):
+        raise PeripheryError(f"the periphery does not keep pace even at Va {high:.3f} V")
+    if not failed and passes(low):
+        raise PeripheryError(f"the periphery still keeps pace at Va {low:.3f} V, the bottom of the search")
     return high

@@ -161,3 +161,17 @@ def test_periphery_bisection():
         periphery.lowest_va(lambda va: va >= 0.8, 0.4, 0.7, 0.01)
     with pytest.raises(periphery.PeripheryError, match="bottom of the search"):
         periphery.lowest_va(lambda va: True, 0.4, 0.7, 0.01)
+
+
+def test_bench_needs_a_mismatch_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib cornerMOSlv.lib mos_tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(failbits.ModelError, match="no typical mismatch library"):
+        failbits.bench()
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(failbits.ModelError, match="SIGNOFF_DIR is not set"):
+        failbits.bench()
+    assert failbits.main(["bench"]) == 1
