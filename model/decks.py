@@ -17,6 +17,8 @@ SWEEP_BOTTOM = -0.3
 # the next points, so only the statistics are taken from these decks.
 BUTTERFLY_STEP = 0.005
 WRITE_STEP = 0.005
+# A snap that still fails to converge at 5 mV (assisted, Va 0.9 V) converges at the one-cell bench's own step.
+FINE_WRITE_STEP = 0.002
 OPTIONS = "option method=gear reltol=1e-4"
 # When one cell snaps during the write sweep, ngspice falls back on gmin and source stepping, which restart every
 # cell from scratch and can flip cells short of their trip point. The margin decks get more Newton iterations and no
@@ -31,7 +33,9 @@ NOMINAL_PARAMS = ".param " + " ".join(
 
 
 class DeckError(RuntimeError):
-    pass
+    def __init__(self, message, unconverged=False):
+        super().__init__(message)
+        self.unconverged = unconverged
 
 
 # RAILS BY MODE
@@ -144,5 +148,6 @@ def run_ngspice(deck_text, folder, name):
     error = ERROR_PATTERNS.search(text)
     if result.returncode != 0 or error:
         found = error.group(0).strip() if error else f"exit status {result.returncode}"
-        raise DeckError(f"ngspice failed on {deck} ({found}); see {log}")
+        unconverged = bool(re.search(r"timestep too small|trouble with node", text, re.IGNORECASE))
+        raise DeckError(f"ngspice failed on {deck} ({found}); see {log}", unconverged)
     return text

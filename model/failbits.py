@@ -140,8 +140,17 @@ def _margins_at(header, netlist, folder, mode, va, instances, nominal, hold=True
     from model import decks
     name = f"{'nominal' if nominal else 'cells'}_{mode}_{va * 1000:.0f}mv"
     run = os.path.join(folder, name)
-    decks.run_ngspice(decks.margin_deck(header, netlist, mode, va, instances, nominal=nominal, hold=hold), run,
-                      "margins")
+    try:
+        decks.run_ngspice(decks.margin_deck(header, netlist, mode, va, instances, nominal=nominal, hold=hold), run,
+                          "margins")
+    except decks.DeckError as error:
+        if not error.unconverged:
+            raise
+        print(f"# {name}: no convergence at the {decks.WRITE_STEP * 1000:.0f} mV write step, "
+              f"rerun at {decks.FINE_WRITE_STEP * 1000:.0f} mV")
+        run += "_fine"
+        decks.run_ngspice(decks.margin_deck(header, netlist, mode, va, instances, nominal=nominal, hold=hold,
+                                            write_step=decks.FINE_WRITE_STEP), run, "margins")
     return decks.read_margins(run, instances, hold=hold)
 
 
