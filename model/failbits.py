@@ -1,12 +1,13 @@
 """Expected fail-bit count of sram256 against Va, its minimum Va in each mode and its zero-margin points."""
 
 import csv
-import math
 import os
 import sys
 from statistics import NormalDist
 
 import numpy as np
+
+from model import decks, margins, periphery
 
 NORMAL = NormalDist()
 
@@ -137,7 +138,6 @@ def _environment():
 
 
 def _margins_at(header, netlist, folder, mode, va, instances, nominal, hold=True):
-    from model import decks
     name = f"{'nominal' if nominal else 'cells'}_{mode}_{va * 1000:.0f}mv"
     run = os.path.join(folder, name)
     try:
@@ -172,7 +172,6 @@ def _bisect_zero(margin_at, low, high, resolution):
 
 
 def bench():
-    from model import periphery
     header, netlist, folder = _environment()
     figures = {}
     counts = {}
@@ -229,7 +228,6 @@ def main(argv=None):
     if argv != ["bench"]:
         print("usage: python3 -m model.failbits bench", file=sys.stderr)
         return 2
-    from model import decks, margins, periphery
     try:
         figures = bench()
     except (ModelError, decks.DeckError, margins.MarginError, periphery.PeripheryError, OSError) as error:

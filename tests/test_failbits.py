@@ -1,4 +1,3 @@
-import os
 from statistics import NormalDist
 
 import numpy as np
