@@ -121,7 +121,7 @@ def write_counts(path, va, counts):
 # BENCH
 
 INSTANCES = 100
-PERIPHERY_RANGE = {"assist": (0.5, 0.66), "off": (0.2, 0.36)}
+PERIPHERY_RANGE = {"assist": (0.5, 0.7), "off": (0.2, 0.7)}
 PERIPHERY_RESOLUTION = 0.01
 ZERO_RESOLUTION = 0.005
 
