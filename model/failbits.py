@@ -3,6 +3,7 @@
 import csv
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from statistics import NormalDist
 
 import numpy as np
@@ -13,6 +14,7 @@ NORMAL = NormalDist()
 
 BITS = 256
 KINDS = ("read", "write", "hold")
+MODES = ("assist", "off")
 NO_SPREAD = 1e-3
 GRID = tuple(round(0.1 * step, 1) for step in range(1, 12))
 
@@ -146,8 +148,8 @@ def _margins_at(header, netlist, folder, mode, va, instances, nominal, hold=True
     except decks.DeckError as error:
         if not error.unconverged:
             raise
-        print(f"# {name}: no convergence at the {decks.WRITE_STEP * 1000:.0f} mV write step, "
-              f"rerun at {decks.FINE_WRITE_STEP * 1000:.0f} mV")
+        print(f"failbits: {name} did not converge at the {decks.WRITE_STEP * 1000:.0f} mV write step, "
+              f"rerun at {decks.FINE_WRITE_STEP * 1000:.0f} mV", file=sys.stderr)
         run += "_fine"
         decks.run_ngspice(decks.margin_deck(header, netlist, mode, va, instances, nominal=nominal, hold=hold,
                                             write_step=decks.FINE_WRITE_STEP), run, "margins")
@@ -171,49 +173,58 @@ def _bisect_zero(margin_at, low, high, resolution):
     return (low + high) / 2
 
 
+def _grid(header, netlist, folder, mode):
+    """The 100-instance and nominal margins of one mode over the grid. Hold does not depend on the mode, so only
+    the assisted grid sweeps it."""
+    return [(_margins_at(header, netlist, folder, mode, va, INSTANCES, False, hold=mode == "assist"),
+             _margins_at(header, netlist, folder, mode, va, 1, True, hold=mode == "assist")) for va in GRID]
+
+
+def _limits(header, netlist, folder, mode, worst):
+    """The transistor zero point and the periphery limit of one mode."""
+    worst = np.array(worst)
+    above = int(np.flatnonzero(worst <= 0)[-1])
+
+    def margin_at(va):
+        return _worst(_margins_at(header, netlist, folder, mode, va, 1, True, hold=True))
+
+    zero = _bisect_zero(margin_at, GRID[above], GRID[above + 1], ZERO_RESOLUTION)
+    low, high = PERIPHERY_RANGE[mode]
+    limit = periphery.lowest_va(lambda va: periphery.paces(header, netlist, mode, va, folder), low, high,
+                                PERIPHERY_RESOLUTION)
+    return zero, limit
+
+
 def bench():
     header, netlist, folder = _environment()
     figures = {}
     counts = {}
-    nominal = {}
-    hold = {}
-    for mode in ("assist", "off"):
-        probabilities, worst = [], []
-        for va in GRID:
-            cells = _margins_at(header, netlist, folder, mode, va, INSTANCES, False, hold=mode == "assist")
-            cell = _margins_at(header, netlist, folder, mode, va, 1, True, hold=mode == "assist")
 
-            # hold does not depend on the mode, so the assist-off grid reuses the assisted sweeps
-            if mode == "assist":
-                hold[va] = (cells["hold"], cell["hold"])
-            cells["hold"], cell["hold"] = hold[va]
+    # The two modes run side by side, one ngspice each, so that a run ends in about half the time.
+    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        grids = dict(zip(MODES, pool.map(lambda mode: _grid(header, netlist, folder, mode), MODES)))
+
+    # MARGIN STATISTICS
+    worst = {}
+    for mode in MODES:
+        probabilities, worst[mode] = [], []
+        for (cells, cell), (assisted_cells, assisted_cell) in zip(grids[mode], grids["assist"]):
+            cells["hold"], cell["hold"] = assisted_cells["hold"], assisted_cell["hold"]
             probabilities.append(fail_probability(statistics(cells)))
-            worst.append(_worst(cell))
+            worst[mode].append(_worst(cell))
         counts[mode] = [BITS * probability for probability in probabilities]
         figures[f"cell_vmin_{mode}_v"] = cell_vmin(GRID, probabilities)
-        figures[f"zero_model_{mode}_v"] = zero_margin_va(GRID, worst)
-        nominal[mode] = worst
+        figures[f"zero_model_{mode}_v"] = zero_margin_va(GRID, worst[mode])
     write_counts(os.path.join(folder, "failbits.csv"), GRID, counts)
 
-    # TRANSISTOR ZERO POINTS
-    for mode in ("assist", "off"):
-        worst = np.array(nominal[mode])
-        above = int(np.flatnonzero(worst <= 0)[-1])
-
-        def margin_at(va, mode=mode):
-            found = _margins_at(header, netlist, folder, mode, va, 1, True, hold=True)
-            return _worst(found)
-
-        figures[f"zero_transistor_{mode}_v"] = _bisect_zero(margin_at, GRID[above], GRID[above + 1], ZERO_RESOLUTION)
-    figures["zero_error_mv"] = 1000 * max(abs(figures[f"zero_model_{mode}_v"] - figures[f"zero_transistor_{mode}_v"])
-                                          for mode in ("assist", "off"))
-
-    # PERIPHERY
-    for mode in ("assist", "off"):
-        low, high = PERIPHERY_RANGE[mode]
-        figures[f"periphery_vmin_{mode}_v"] = periphery.lowest_va(
-            lambda va, mode=mode: periphery.paces(header, netlist, mode, va, folder), low, high, PERIPHERY_RESOLUTION)
+    # TRANSISTOR ZERO POINTS AND PERIPHERY
+    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        limits = dict(zip(MODES, pool.map(lambda mode: _limits(header, netlist, folder, mode, worst[mode]), MODES)))
+    for mode in MODES:
+        figures[f"zero_transistor_{mode}_v"], figures[f"periphery_vmin_{mode}_v"] = limits[mode]
         figures[f"vmin_{mode}_v"] = mode_vmin(figures[f"cell_vmin_{mode}_v"], figures[f"periphery_vmin_{mode}_v"])
+    figures["zero_error_mv"] = 1000 * max(abs(figures[f"zero_model_{mode}_v"] - figures[f"zero_transistor_{mode}_v"])
+                                          for mode in MODES)
     figures["vmin_gap_mv"] = 1000 * (figures["vmin_off_v"] - figures["vmin_assist_v"])
     return figures
 
@@ -235,9 +246,9 @@ def main(argv=None):
         return 1
     for name in ORDER:
         print(f"{name} = {figures[name]:.4f}")
-    for mode in ("assist", "off"):
+    for mode in MODES:
         cells, limit = figures[f"cell_vmin_{mode}_v"], figures[f"periphery_vmin_{mode}_v"]
-        print(f"# {mode}: bound by its {binding(cells, limit)}")
+        print(f"failbits: {mode} is bound by its {binding(cells, limit)}", file=sys.stderr)
     return 0
 
 
