@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sram.toml
 
-.PHONY: all netlists decks check-generated test pattern selftest-flow confirm signoff clean
+.PHONY: all netlists decks check-generated test pattern model selftest-flow confirm signoff clean
 
 all: netlists decks gds
 
@@ -32,6 +32,9 @@ confirm: all
 	$(if $(and $(VA_ASSIST),$(VA_OFF)),,$(error give VA_ASSIST and VA_OFF in volts))
 	signoff sim $(CONFIG) confirm --corner tt --at vdd=$(VA_ASSIST)
 	signoff sim $(CONFIG) confirm_ao --corner tt --at vdd=$(VA_OFF)
+
+model: all
+	signoff sim $(CONFIG) model --corner tt
 
 signoff: all
 	signoff run $(CONFIG)
