@@ -54,7 +54,7 @@ First review
      - Square butterfly margins cannot go negative
      - high
      - Signed butterfly margin in rotated coordinates
-     - tests/test_margins.py (monostable pair); read_noise_margin; model_agreement (model not built yet)
+     - tests/test_margins.py (monostable pair); read_noise_margin; model_agreement
    * - 8
      - CPU time of the whole-macro benches
      - high
@@ -64,7 +64,7 @@ First review
      - Assisted minimum Va below the level shifters' reach
      - medium
      - Assisted minimum Va is the larger of the margin crossing and the shifters' lowest working Va
-     - ls bench (shifter flip against Va); assist_off_vmin_gap (model not built yet)
+     - ls bench (shifter flip against Va); the model bench's periphery search; assist_off_vmin_gap (missed)
    * - 10
      - Bench cells on the measured rail inflate leakage and current figures
      - medium
@@ -104,7 +104,7 @@ Second review
      - ASSIST_OFF may change in the middle of an access
      - medium
      - ASSIST_OFF is registered on CLK and loads only on an edge that captures CEN high
-     - control netlist; the self-test bench (not built yet) will drive the pin
+     - control netlist; the self-test loads the mode only while it holds CEN high, and its bench checks the mode at every access (selftest_bench)
    * - 5
      - With floating bitlines the retention figure misses the access leakage
      - medium
@@ -180,8 +180,8 @@ numbered 11 to 18 in the plan's review.
 Third review
 ------------
 
-The third review read the landed macro with its drawn core and gated periphery. Findings 19 and 20 belong to the
-fail-bit model, which is not built yet, so their cover is listed in signoff/pending under ``model``. The review also
+The third review read the landed macro with its drawn core and gated periphery. Findings 19 and 20 are covered by
+the fail-bit model's command bench. The review also
 noted that the retention run stored two words only, so its floating bitlines settled at their best case. The run now
 stores a checkerboard in every row of both blocks, so every column holds both values, and retention_leakage holds
 that figure.
@@ -199,13 +199,14 @@ that figure.
      - The level shifters stop near Va 0.5 V, far above the cells' assisted limit, so the periphery sets the
        assisted minimum
      - high
-     - The model counts each mode's periphery limit beside its cells (not built yet)
-     - not built yet: the model bench's periphery search, assist_off_vmin_gap (signoff/pending)
+     - The model counts each mode's periphery limit beside its cells and takes the larger
+     - the model bench's periphery search and assist_off_vmin_gap (missed, in signoff/pending, until the
+       shifters keep pace at low Va)
    * - 20
      - A margin deck with the n-well at Va overstates the low-Va conventional read
      - high
-     - The model's decks hold the n-well at Vmax in both modes (not built yet)
-     - not built yet: the model bench and a deck-writer test (signoff/pending)
+     - The model's decks hold the n-well at Vmax in both modes
+     - the model bench, and the deck-writer test in tests/test_failbits.py
    * - 21
      - CI took 108 minutes and 694 CPU minutes on 8 cores
      - high

@@ -370,3 +370,36 @@ the fifth attempt, but the CI run of the bench passed its time limit. Items 6 an
    constant of about 6 us.
 7. The bench now idles for 150 cycles (15 us), with steps capped at 10 ns instead of 1 ns: 0.625 nA a bit, both
    words read right and 1.77 mV of drift, in 7.7 minutes.
+
+Fail-bit model and self-test
+----------------------------
+
+Model bench stopped on its assist-off periphery range
+   The first run of the model bench searched the assist-off periphery limit between 0.2 and 0.36 V and stopped
+   with "the periphery does not keep pace even at Va 0.360 V". With VWL at Va, the write wordline takes 1.14 ns to
+   reach 90% of Va while WLEN is high for only 2.18 ns at Va 0.65 V, so the assist-off mode is bound by its
+   wordline driver at about 0.67 V, not by its cells (0.389 V). The search now runs from 0.2 to 0.7 V. Below
+   0.36 V some runs left VWL at Vmax, because the selector's shifter cannot be set from so low a Va while the deck
+   holds VAOK high, which the macro never does.
+
+Write sweeps of 100 cells restarted by gmin stepping
+   When one cell of the 100-instance write sweep snapped, ngspice fell back to gmin and source stepping, which
+   restarted every cell and moved the mean write margin by about 20 mV in a trial. The margin decks run with
+   gminsteps=0 and srcsteps=0. A deck that still does not converge at the 5 mV write step is run again at the
+   one-cell bench's 2 mV step (at 0.4 V assist off the two steps gave means 0.9 mV apart), and the bench says so
+   on its error output. That retry then broke the falling sweep in sample 1 (assisted, Va 0.9 V): through the
+   one-cell bench's 100 ohm a snapping cell lifted its own BL by up to 3 mV, more than the 2 mV step. A 3 mV step
+   converged but left one BL rising, and a 4 mV step did not converge. The model's write sweeps now drive BL
+   through 10 ohm, which converged at 5 mV on the same deck. Side by side at assisted Va 0.8 V (sample 1) the
+   mean write margin moved from 708.5 to 707.9 mV and its sigma from 85.5 to 86.9 mV.
+
+Model bench over 25 minutes
+   One sample took 27.7 minutes of one core: 16.5 minutes of 100-instance margin decks and 11 minutes of about 13
+   periphery runs. The two modes now run side by side, one ngspice each, so that a sample ends in about half the
+   time. The CPU time is unchanged.
+
+Self-test flow stopped in clock-tree synthesis
+   The first stock-flow run of the self-test stopped with RSZ-0060 ("Max buffer count reached") after 102 hold
+   buffers. The SDC gave the hold check the 0.25 ns uncertainty of the setup check and let every input change at
+   the clock edge. With 0.05 ns of hold uncertainty and a 0.2 ns minimum input delay the flow inserted 5 hold
+   buffers and routed clean.

@@ -474,6 +474,23 @@ Vmax is 1.08 V where it is not given. The read's end is at most 21 ns after its 
 setup a read fits in 23 ns, well inside the 100 ns cycle of the 10 MHz clock. The read_release margin of 5.02 ns
 at ss, 0 C is the time that the held chain adds after the wordline has closed.
 
+Low-Va confirmations
+--------------------
+
+``make confirm VA_ASSIST=0.66 VA_OFF=0.7225`` ran the whole macro (extracted core, typical, 1 MHz clock) with one
+write and one read of 0x55 and 0xAA in the far word of each block, on 24 Dec from 18:09 UTC. Both levels are the
+first model run's minima (0.610 V assisted, 0.6725 V assist off, one sample) plus 50 mV. The model bench's
+whole run afterwards gave 0.625 and 0.677 V in its worse sample, so these runs sit 35 and 46 mV above it.
+
+=================  =======  ==============  ============  ===========
+Run                Va       Bits wrong      Rails above   CPU minutes
+=================  =======  ==============  ============  ===========
+confirm            0.66 V   0               (assisted)    23.4
+confirm_ao         0.7225   0               28.43 mV      23.2
+=================  =======  ==============  ============  ===========
+
+They are make targets, not rows, because CI is already over its CPU budget.
+
 Changes for CI cost
 -------------------
 

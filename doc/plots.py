@@ -61,7 +61,7 @@ def read_failbits(path):
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise PlotError(f"{path}: {error.strerror}") from error
-    needed = {"va_v", "assisted_fail_bits", "assist_off_fail_bits"}
+    needed = {"va_v", "fail_bits_assist", "fail_bits_off"}
     if not rows or not needed <= set(rows[0]):
         raise PlotError(f"{path}: needs the columns {', '.join(sorted(needed))}")
     try:
@@ -114,8 +114,8 @@ def retention_plot(values, png, run):
 def failbit_plot(rows, limits, png, run):
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
     va = [row["va_v"] for row in rows]
-    for key, label, colour in (("assisted_fail_bits", "assisted", "#1f4e79"),
-                               ("assist_off_fail_bits", "assist off", "#c55a11")):
+    for key, label, colour in (("fail_bits_assist", "assisted", "#1f4e79"),
+                               ("fail_bits_off", "assist off", "#c55a11")):
         counts = [max(row[key], 1e-12) for row in rows]
         axes.semilogy(va, counts, marker="o", markersize=3, color=colour, label=f"{label}, cells")
     for (cells, periphery), label, colour in ((limits["assisted"], "assisted", "#1f4e79"),
@@ -127,7 +127,7 @@ def failbit_plot(rows, limits, png, run):
     axes.set_xlabel("Va, V")
     axes.set_ylabel("expected fail bits of 256")
     axes.set_title(f"Fail bits against Va, tt, Vmax 1.2 V ({run})\ndotted: cells' limit, dashed: periphery limit",
-                   fontsize=9)
+                   fontsize=8)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(png, dpi=100)

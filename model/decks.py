@@ -19,6 +19,7 @@ BUTTERFLY_STEP = 0.005
 WRITE_STEP = 0.005
 # A snap that still fails to converge at 5 mV (assisted, Va 0.9 V) converges at the one-cell bench's own step.
 FINE_WRITE_STEP = 0.002
+WRITE_DRIVE_OHMS = 10
 OPTIONS = "option method=gear reltol=1e-4"
 # When one cell snaps during the write sweep, ngspice falls back on gmin and source stepping, which restart every
 # cell from scratch and can flip cells short of their trip point. The margin decks get more Newton iterations and no
@@ -99,9 +100,12 @@ def margin_deck(header, netlist, mode, va, instances, nominal=False, vmax=VMAX,
     if hold:
         control += ["", "* hold", f"alter vwl dc = 0", f"alter vmc dc = {va}"] + butterfly("hold", va)
 
-    # The write sweeps BL down from the precharge level through 100 ohm, from Q high, as in the one-cell bench.
+    # The write sweeps BL down from the precharge level from Q high, as in the one-cell bench, but through 10 ohm
+    # rather than 100. Through 100 ohm a snapping cell lifted its own BL by up to 3 mV, which broke the falling sweep
+    # at the 2 mV retry step (assisted, Va 0.9 V). Side by side on 100 instances (assisted, Va 0.8 V) 10 ohm moved
+    # the mean write margin by -0.6 mV and its sigma by +1.4 mV, and converged at 5 mV where 100 ohm did not.
     control += ["", "* write", f"alter vwl dc = {levels['write_wl']}", f"alter vmc dc = {levels['write_vmc']}"]
-    control += floating + [f"alter rbl{index} 100" for index in range(instances)]
+    control += floating + [f"alter rbl{index} {WRITE_DRIVE_OHMS}" for index in range(instances)]
     control += [f"dc vbl {va:.4f} {SWEEP_BOTTOM} {-write_step}",
                 f"wrdata write_sweep.txt {' '.join(f'v(bl{index}) v(x{index}.q) v(x{index}.qb)' for index in range(instances))}",
                 ".endc", ".end", ""]

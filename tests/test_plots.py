@@ -50,7 +50,7 @@ def test_access_plot_needs_every_corner(tmp_path):
 
 def test_failbit_table_needs_its_columns(tmp_path):
     with pytest.raises(plots.PlotError, match="needs the columns"):
-        plots.read_failbits(write(tmp_path, "va_v,assisted_fail_bits\n0.5,1\n", "failbits.csv"))
-    rows = plots.read_failbits(write(tmp_path, "va_v,assisted_fail_bits,assist_off_fail_bits\n0.5,2.5,30\n",
+        plots.read_failbits(write(tmp_path, "va_v,fail_bits_assist\n0.5,1\n", "failbits.csv"))
+    rows = plots.read_failbits(write(tmp_path, "va_v,fail_bits_assist,fail_bits_off\n0.5,2.5,30\n",
                                      "failbits.csv"))
-    assert rows == [{"va_v": 0.5, "assisted_fail_bits": 2.5, "assist_off_fail_bits": 30.0}]
+    assert rows == [{"va_v": 0.5, "fail_bits_assist": 2.5, "fail_bits_off": 30.0}]
