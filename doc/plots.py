@@ -28,13 +28,17 @@ class PlotError(ValueError):
 
 # INPUTS
 
-def read_values(path):
-    """Rows of a signoff spec/values.csv as {row: [(where, value)]}."""
+def _table(path):
     try:
         with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
+            return list(csv.DictReader(handle))
     except OSError as error:
         raise PlotError(f"{path}: {error.strerror}") from error
+
+
+def read_values(path):
+    """Rows of a signoff spec/values.csv as {row: [(where, value)]}."""
+    rows = _table(path)
     if not rows or not {"row", "where", "value"} <= set(rows[0]):
         raise PlotError(f"{path}: not a values table with row, where and value columns")
     values = {}
@@ -56,11 +60,7 @@ def one_value(values, row):
 
 def read_failbits(path):
     """The model's table of Va against the expected fail-bit count of each mode."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise PlotError(f"{path}: {error.strerror}") from error
+    rows = _table(path)
     needed = {"va_v", "fail_bits_assist", "fail_bits_off"}
     if not rows or not needed <= set(rows[0]):
         raise PlotError(f"{path}: needs the columns {', '.join(sorted(needed))}")

@@ -9,10 +9,10 @@ tester can screen weak cells at stepped Va.
 
 ## Results
 
-The figures below were printed by one run of `.ci/run` on a clean clone of commit 4e2511c with an empty HOME, on
-2026-12-24 (started 10:55 UTC). That run ended `SIGNOFF OPEN sram` (every failed row is in `signoff/pending`) and
-`SIGNOFF PASS cell_block`, and every figure in the table is that run's (read from its report.json); they equal those
-of the earlier run of 6a18044, since no circuit, bench or row has changed between the two commits.
+The figures below were printed by one run of `.ci/run` on a clean clone of commit 70c2fb6 with an empty HOME, on
+2026-12-24 (started 19:10 UTC). That run ended `SIGNOFF OPEN sram` (every failed row is in `signoff/pending`) and
+`SIGNOFF PASS cell_block`, and every figure in the table is that run's (read from its report.json). The circuit
+figures equal those of the earlier runs of 6a18044 and 4e2511c, since no circuit has changed since.
 "Extracted" means that the whole-macro bench simulated cell_block from its Magic extraction. Other figures come from
 the schematic at Va 0.7 V. A row's figure is its worst case over the corners and samples that it names.
 
@@ -39,22 +39,29 @@ the schematic at Va 0.7 V. A row's figure is its worst case over the corners and
 | wordline_rise, VWL from a supply_selector | at most 1 ns | 1.477 ns at ss, Vmax 1.32 V | **missed**, pending |
 | sense_resolve_pos and _neg, ss | at most 1 ns | 1.20 and 1.28 ns | **missed**, pending |
 | every other project row (signoff/sram.toml) | | addressing 0 wrong wordlines; write_margin_conventional 179.9 mV; sleep_delay 11.97 ns at ff; header_off_leakage 1.59 nA; wordline_driver_idle 0.74 nA; sense_split, sense_read, sense_offset, the latch, selector, shifter, precharge and write-driver rows, all as listed by the run | met |
+| assist_off_vmin_gap, model, 2 samples, tt | at least 100 mV | 51.5 mV: assisted minimum 0.625 V, assist off 0.677 V, both bound by the wordline driver and selector (cells alone 0.243 and 0.397 V) | **missed**, pending |
+| model_agreement, nominal cell's zero-margin Va | at most 50 mV | 3.9 mV (model 0.195 and 0.279 V, transistors 0.192 and 0.283 V) | met |
+| selftest_bench, March C- around a faulty memory model | 0 failed checks | 0 | met |
+| selftest_reset, Icarus | 0 unknown outputs | 0 | met |
+| selftest_routing, setup and hold slack, stock flow, slow and fast, 5% derate | 0, at least 0 ns | 0 violations, setup 10.59 ns, hold 0.087 ns | met |
 | cell_block DRC, LVS and vmc_settle (signoff/cell_block.toml) | clean, 5 ns | no violation, 828 devices and 40 ports match, 4.91 ns | met |
 
-CI cost: the whole `.ci/run` of 4e2511c took 106.9 minutes of wall time and 654 CPU minutes (39084 s user, 174 s
-system, by /usr/bin/time) on 8 cores; pattern 201 CPU minutes over 6 runs (longest 43.4), access 171 over 14,
-pattern_ao 68 over 2, sensemargin 61 over 120, powerup 32 over 50 (`python3 -m benches.runtimes build/signoff/sram`).
-The aim of at most 200 CPU minutes, no run over 25 minutes and under 40 minutes on 8 cores is missed, and so is the
-240 CPU-minute bound that a 2-core machine needs. The NaN stops that force trtol=1 on every whole-macro deck were
-traced to Newton iterations that diverge on long steps in the PSP devices, which ngspice retries from the NaN
-iterate (doc/failures.rst, "Whole-macro runs stopped by the solver", item 17); a step cap with the default trtol
-saved a third of the access deck's time but still stopped two other decks, so it is not taken. Every row, corner,
-sample and fault was kept.
+CI cost: the whole `.ci/run` of 70c2fb6 took 106.9 minutes of wall time and 745 CPU minutes (44504 s user, 211 s
+system, by /usr/bin/time) on 8 cores, with the sign-off's spec check at 92.6 minutes; pattern 191 CPU minutes over 6
+runs (longest 41.3), access 181 over 14, pattern_ao 86 over 2 (longest 44.5), sensemargin 71 over 120, powerup 31
+over 50 (`python3 -m benches.runtimes build/signoff/sram`, which counts ngspice decks only). The model bench's two
+samples took 43 CPU minutes in a `signoff sim` run of the same bench (19:05 UTC) (13 minutes of wall time, each sample running
+its two modes side by side). The aim of at most 200 CPU minutes, no run over 25 minutes and under 40 minutes on 8
+cores is missed, and so is the 240 CPU-minute bound that a 2-core machine needs. The NaN stops that force trtol=1
+on every whole-macro deck were traced to Newton iterations that diverge on long steps in the PSP devices, which
+ngspice retries from the NaN iterate (doc/failures.rst, "Whole-macro runs stopped by the solver", item 17); a step
+cap with the default trtol saved a third of the access deck's time but still stopped two other decks, so it is not
+taken. The assist-off pattern's rows now come first among the project rows, so its two long runs start earlier.
+Every row, corner, sample and fault was kept.
 
-The rows of the fail-bit model and the self-test's stock flow, one planted fault and the datasheet are not built yet
-and stand in `signoff/pending`. The March C- self-test (`rtl/sram_selftest.sv`), its bench around a memory model with
-planted cell faults and its reset test came after that run, and their rows are judged by the command benches
-`selftest` and `selftest_reset`. The wordline driver's read fall is now 0.71 to 2.07 ns against 1.42 to 2.82 ns for the write fall
+The fail-bit model, the March C- self-test with its bench, reset test and stock flow, the logic fault and the
+datasheet are built. The circuit fault that moves the gap waits for level shifters that keep pace at low Va.
+The wordline driver's read fall is now 0.71 to 2.07 ns against 1.42 to 2.82 ns for the write fall
 over the five corners, so the read's wordline closes 5.02 ns (ss, 0 C) before the assist and precharge let go.
 
 Every circuit is hand-written SPICE in `cells/`, one block a file, with the reason for each size beside the device.
@@ -101,9 +108,11 @@ OpenROAD-flow-scripts under `$FLOW_HOME`.
 On a fresh machine, from the project's root:
 
 ```
-make pattern     # the checkerboard at tt, printing the bits read wrong (bit_errors)
-make test        # the tests that CI runs
+make pattern        # the checkerboard at tt, printing the bits read wrong (bit_errors)
+make test           # the tests that CI runs
+make model          # the fail-bit model bench at tt, two mismatch samples
 make selftest-flow  # the self-test through the stock ihp-sg13g2 flow, printing its routing violations and slack
+make confirm VA_ASSIST=0.66 VA_OFF=0.7225   # the whole macro near each mode's minimum Va, at 1 MHz
 ```
 
 `make signoff` runs every check of `signoff/sram.toml` and `signoff/cell_block.toml`, and `.ci/run` is what CI
@@ -113,6 +122,8 @@ runs. `make gds` draws the core into `build/gds/cell_block.gds`, which CI builds
 
 ## Documents
 
+- `doc/datasheet.rst`: pins, operating conditions, timing, currents, margins, minimum Va and the screen procedure,
+  with its plots written by `doc/plots.py`.
 - `doc/design_review.rst`: the review findings and what covers each.
 - `doc/measurements.rst`: the first device, cell and macro measurements.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
