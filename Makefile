@@ -11,7 +11,7 @@ netlists:
 	$(PYTHON) cells/tile.py cells
 
 decks:
-	$(PYTHON) -m benches.make_decks benches
+	$(PYTHON) -m benches.macro.make_decks benches/macro
 
 # Rebuilds the generated netlists and decks and fails if they differ from the committed ones.
 check-generated: netlists decks

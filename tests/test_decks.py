@@ -1,4 +1,4 @@
-from benches import make_decks, patterns
+from benches.macro import make_decks, patterns
 
 
 def test_stop_cycles_have_no_clock_edge_and_hold_cen_high():

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from benches import patterns, readout
+from benches.macro import patterns, readout
 
 VA = 0.7
 

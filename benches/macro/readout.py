@@ -6,7 +6,7 @@ import sys
 
 import numpy
 
-from benches import patterns
+from benches.macro import patterns
 
 HIGH_SHARE = 0.8     # a one reads above 80% of Va
 LOW_SHARE = 0.2      # a zero reads below 20% of Va
@@ -274,7 +274,7 @@ def main(argv):
     modes = ("pattern", "assist_off", "access", "addressing", "powerup_sequence", "retention", "confirm",
              "confirm_ao")
     if len(argv) != 2 or argv[1] not in modes:
-        print(f"usage: python3 -m benches.readout {'|'.join(modes)}", file=sys.stderr)
+        print(f"usage: python3 -m benches.macro.readout {'|'.join(modes)}", file=sys.stderr)
         return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:

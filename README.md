@@ -117,8 +117,10 @@ make confirm VA_ASSIST=0.66 VA_OFF=0.7225   # the whole macro near each mode's m
 
 `make signoff` runs every check of `signoff/sram.toml` and `signoff/cell_block.toml`, and `.ci/run` is what CI
 runs. `make gds` draws the core into `build/gds/cell_block.gds`, which CI builds before the sign-off. The netlists
-`cells/cell_block.sp` and `cells/sram256.sp` are written by `cells/tile.py`, and the whole-macro decks in `benches/` by
-`benches/make_decks.py`. CI rebuilds them and fails if they differ from the committed ones.
+`cells/cell_block.sp` and `cells/sram256.sp` are written by `cells/tile.py`. The whole-macro decks sit in
+`benches/macro/` with their writer `make_decks.py`, the access sequences `patterns.py` that the writer and the readout
+share, and the readout `readout.py`; every other deck in `benches/` is a block bench. CI rebuilds the generated files
+and fails if they differ from the committed ones.
 
 ## Documents
 
