@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sram.toml
 
-.PHONY: all netlists decks check-generated test pattern model selftest-flow confirm signoff clean
+.PHONY: all netlists decks check-generated test pattern model selftest-flow confirm robust signoff clean
 
 all: netlists decks gds
 
@@ -32,6 +32,13 @@ confirm: all
 	$(if $(and $(VA_ASSIST),$(VA_OFF)),,$(error give VA_ASSIST and VA_OFF in volts))
 	signoff sim $(CONFIG) confirm --corner tt --at vdd=$(VA_ASSIST)
 	signoff sim $(CONFIG) confirm_ao --corner tt --at vdd=$(VA_OFF)
+
+# Every whole-macro deck of the sign-off again at sf and ss, with every step and step cap halved, outside CI.
+# Both this run and the sign-off's must reach the end of every deck (doc/measurements.rst, robustness record).
+ROBUST_BENCHES := pattern pattern_ao access activity retention powerup powerup_sequence
+robust: all
+	$(PYTHON) -m benches.macro.make_decks build/robust/macro 0.5
+	signoff sim $(CONFIG) $(ROBUST_BENCHES) --corner sf,ss -D macro=build/robust/macro --out build/robust/run
 
 model: all
 	signoff sim $(CONFIG) model --corner tt

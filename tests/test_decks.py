@@ -26,3 +26,18 @@ def test_addressing_clock_runs_at_its_own_period():
     edges = patterns.clock_edges(operations, period)
     assert [time for time, value in steps["CLK"] if value == 1] == edges
     assert [round(b - a, 9) for a, b in zip(edges, edges[1:])] == [period] * (len(edges) - 1)
+
+
+def test_half_step_decks_halve_every_step_and_cap(tmp_path, monkeypatch):
+    monkeypatch.setattr(make_decks, "STEP_SCALE", 1.0)
+    make_decks.main(tmp_path, 0.5)
+    assert "tran 0.5n " in (tmp_path / "pattern.sp").read_text()
+    assert " 0 5n uic" in (tmp_path / "retention.sp").read_text()
+    assert "tran 2.5n 2500n 0 10n uic" in (tmp_path / "powerup.sp").read_text()
+    assert make_decks.step("1n") == "0.5n"
+
+
+def test_committed_decks_use_full_steps_and_the_default_trtol():
+    folder = make_decks.pathlib.Path(make_decks.__file__).parent
+    text = (folder / "pattern.sp").read_text()
+    assert "tran 1n " in text and "trtol" not in text

@@ -12,25 +12,30 @@ EDGE_NS = 0.1
 # the rails were fed through 1 ohm. The rails are now the sources' own nodes, a 1 Tohm shunt on every node keeps
 # the inner nodes of the powered-down VAP domain on a DC path, and steps are capped at 1 ns. The shunts draw about
 # 0.7 pA from a node at Va, a few nA over the whole macro, which can only raise the retention figure.
-# The stops that remain come from a Newton iteration that leaves every node NaN, after which no smaller step
-# recovers. They fall where many nodes move at once: the sleep edge, VAOK rising in the power-up sequence, and a
-# clock fall in the pattern at fs and ss, and the access deck at ss once the re-arming detector and the standby
-# switch's Va n-wells came in. The whole-macro decks step with a truncation-error factor of 1 instead of 7 (trtol),
-# which takes them through (doc/failures.rst, whole-macro runs stopped by the solver). The addressing deck, which
-# has no array, keeps the default.
+# The stops that remained came from Newton iterations that diverge to NaN on a long step across a violent event
+# (the one-step wake of the VAP header, VAOK's rise with the selectors' shifters set), because the PSP model has no
+# limiting. Those events are now gentle (a staged header, shifters held while VAOK is low), so every whole-macro
+# deck runs at the default truncation-error factor (doc/failures.rst, whole-macro runs stopped by the solver).
 OPTIONS = "option method=gear reltol=1e-4 klu rshunt=1e12"
-STIFF_OPTIONS = OPTIONS + " trtol=1"
 STEP = "1n"
+# The robustness record reruns every deck with all steps and caps scaled by this factor (make robust).
+STEP_SCALE = 1.0
 # The retention run idles 15 us with the clock stopped while the floating bitlines settle (time constant about
 # 6 us at ff, 70 C). Its step cap is 10 ns, not 1 ns: by hand at ff, 70 C, the 150-cycle deck gave 0.6248 nA a bit
 # and 1.77 mV of drift in 7.7 minutes with the 10 ns cap, and 0.6246 nA a bit and 1.77 mV in 16.2 minutes with 1 ns.
 RETENTION_MAX_STEP = "10n"
-# Va stays at 0 V, so nothing switches in the slow Vmax ramp but the shifters settling by mismatch. A 20 ns step cap
-# against the former 5 ns halves the timepoints (doc/measurements.rst, CI cost); a 50 ns cap lost the figure. Three
-# of 50 samples stopped at the default trtol with the 20 ns cap, so this deck keeps trtol=1.
+# Va stays at 0 V, so nothing switches in the slow Vmax ramp but the shifters, which VAOK now holds. A 20 ns step
+# cap against the former 5 ns halves the timepoints (doc/measurements.rst, CI cost); a 50 ns cap lost the figure.
 POWERUP_STEP = "20n"
 # The 1 MHz confirmations idle most of each cycle, so their steps are capped at 2 ns rather than 1 ns.
 CONFIRM_STEP = "2n"
+
+
+def step(value):
+    """A tran step or cap such as "1n", scaled by STEP_SCALE."""
+    return f"{float(value.rstrip('n')) * STEP_SCALE:g}n"
+
+
 PINS = ["CLK", "CEN", "WEN"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(8)] + ["ASSIST_OFF"]
 
 
@@ -123,15 +128,15 @@ def initial_state(operations, path="XDUT.", background=lambda block, row: 0):
 
 
 def readout_deck(title, operations, data_file, assist_off=False, extra=None, period_ns=patterns.PERIOD_NS,
-                 step=STEP):
+                 max_step=STEP):
     """extra: (file name, vectors) of internal nodes written beside the Q waveforms."""
     stop = patterns.scaled(patterns.START_NS + len(operations) * patterns.PERIOD_NS, period_ns)
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     extra_file, extra_vectors = extra if extra else (None, "")
     lines = [title, GENERATED] + supplies() + stimulus_and_macro(operations, assist_off, period_ns=period_ns)
     lines += initial_state(operations)
-    lines += [".control", STIFF_OPTIONS, f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
-              f"tran {step} {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", OPTIONS, f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
+              f"tran {step(max_step)} {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data_file} v(CLK) v(VA) {saved}"]
     if extra_file:
         lines.append(f"wrdata {extra_file} v(VA) {extra_vectors}")
@@ -141,8 +146,8 @@ def readout_deck(title, operations, data_file, assist_off=False, extra=None, per
 
 def supply_averages(start_ns, stop_ns):
     """Control lines that run the transient and average the current of each macro rail pin."""
-    return [".control", STIFF_OPTIONS, "save i(VVA) i(VVMAX)",
-            f"tran {STEP} {stop_ns:g}n uic",
+    return [".control", OPTIONS, "save i(VVA) i(VVMAX)",
+            f"tran {step(STEP)} {stop_ns:g}n uic",
             f"meas tran va_avg avg i(VVA) from={start_ns:g}n to={stop_ns:g}n",
             f"meas tran vmax_avg avg i(VVMAX) from={start_ns:g}n to={stop_ns:g}n"]
 
@@ -215,9 +220,9 @@ def retention_deck():
              GENERATED] + supplies()
     lines += stimulus_and_macro(operations, macro=metered_macro())
     lines += initial_state(operations, path="", background=patterns.retention_background)
-    lines += [".control", STIFF_OPTIONS,
+    lines += [".control", OPTIONS,
               f"save v(CLK) v(VA) {saved} {bitlines} i(VVA) i(VVMAX) {' '.join(sorted(set(meters.split())))}",
-              f"tran {STEP} {stop:g}n 0 {RETENTION_MAX_STEP} uic"]
+              f"tran {step(STEP)} {stop:g}n 0 {step(RETENTION_MAX_STEP)} uic"]
     lines += [f"meas tran va_avg avg i(VVA) from={start:g}n to={standby_end:g}n",
               f"meas tran vmax_avg avg i(VVMAX) from={start:g}n to={standby_end:g}n",
               "let leakage_na_per_bit = (abs(va_avg) + abs(vmax_avg)) * 1e9 / 256",
@@ -242,8 +247,8 @@ def powerup_deck():
     lines += ["* SUPPLIES", f"VVMAX VMAX 0 pwl(0 0 {ramp_ns:g}n {{vmax}})",
               "VVA VA 0 0", "VTB VA_TB 0 0", ""]
     lines += stimulus_and_macro(operations)
-    lines += [".control", STIFF_OPTIONS, "save i(VVMAX) v(XDUT.VAOK)",
-              f"tran 5n {stop:g}n 0 {POWERUP_STEP} uic",
+    lines += [".control", OPTIONS, "save i(VVMAX) v(XDUT.VAOK)",
+              f"tran {step('5n')} {stop:g}n 0 {step(POWERUP_STEP)} uic",
               f"meas tran vmax_avg avg i(VVMAX) from={stop - 200:g}n to={stop:g}n",
               f"meas tran vaok find v(XDUT.VAOK) at={stop:g}n",
               "let vmax_ua = abs(vmax_avg) * 1e6",
@@ -268,8 +273,8 @@ def powerup_sequence_deck():
     lines += stimulus_and_macro(operations)
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     # Va at which the detector releases VAOK, printed beside the count: it moves with each mismatch sample.
-    lines += [".control", STIFF_OPTIONS, f"save v(CLK) v(VA) v(VMAX) v(XDUT.VAOK) {saved}",
-              f"tran {STEP} {stop:g}n uic",
+    lines += [".control", OPTIONS, f"save v(CLK) v(VA) v(VMAX) v(XDUT.VAOK) {saved}",
+              f"tran {step(STEP)} {stop:g}n uic",
               "let vaok_half = v(VMAX)[length(v(VMAX)) - 1] / 2",
               "meas tran vaok_va find v(VA) when v(XDUT.VAOK)=$&vaok_half rise=1",
               "let vaok_va_mv = vaok_va * 1e3", 'echo "vaok_va_mv = $&vaok_va_mv"',
@@ -305,7 +310,7 @@ def addressing_deck():
             lines.append(f"CLWL{block * 16 + row} LWL{block * 16 + row} 0 {tile.LOCAL_WORDLINE_LOAD_FF:.1f}f")
     saved = " ".join(f"v(LWL{index})" for index in range(32))
     lines += ["", ".control", OPTIONS, f"save v(CLK) v(VA) {saved}",
-              f"tran {STEP} {stop:g}n", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step(STEP)} {stop:g}n", "set wr_singlescale", "set wr_vecnames",
               f"wrdata addressing.txt v(CLK) v(VA) {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -359,7 +364,7 @@ def ramp_deck():
     saved = " ".join(f"v({node})" for node in ["VA", "VMAX", "VAOK", "SLEEP", "AOR"] + rails + requests + enables
                      + wordlines)
     window = f"from={first:g}n to={RAMP_WINDOW_END_NS:g}n"
-    lines += ["", ".control", STIFF_OPTIONS, f"save {saved}", f"tran 0.1n {RAMP_STOP_NS:g}n 0 {RAMP_MAX_STEP} uic",
+    lines += ["", ".control", OPTIONS, f"save {saved}", f"tran 0.1n {RAMP_STOP_NS:g}n 0 {RAMP_MAX_STEP} uic",
               "", "* rails above Va"]
     for rail in rails:
         lines += [f"let above_{rail} = v({rail}) - v(VA)", f"meas tran above_{rail}_max max above_{rail} {window}"]
@@ -411,11 +416,11 @@ DECKS = {
                               "v(XDUT.B1_VMC) v(VMAX)")),
     "confirm.sp": lambda: readout_deck(
         "low-Va confirmation: one write and one read of each value in each block, assisted",
-        patterns.confirm_operations(), "confirm.txt", period_ns=patterns.CONFIRM_PERIOD_NS, step=CONFIRM_STEP),
+        patterns.confirm_operations(), "confirm.txt", period_ns=patterns.CONFIRM_PERIOD_NS, max_step=CONFIRM_STEP),
     "confirm_ao.sp": lambda: readout_deck(
         "low-Va confirmation: one write and one read of each value in each block, ASSIST_OFF high",
         patterns.confirm_operations(), "confirm.txt", assist_off=True, period_ns=patterns.CONFIRM_PERIOD_NS,
-        step=CONFIRM_STEP, extra=("rails.txt", "v(XDUT.B0_VMC) v(XDUT.B1_VMC) v(XDUT.B0_VWL) v(XDUT.B1_VWL)")),
+        max_step=CONFIRM_STEP, extra=("rails.txt", "v(XDUT.B0_VMC) v(XDUT.B1_VMC) v(XDUT.B0_VWL) v(XDUT.B1_VWL)")),
     "addressing.sp": addressing_deck,
     "activity.sp": activity_deck,
     "retention.sp": retention_deck,
@@ -425,11 +430,15 @@ DECKS = {
 }
 
 
-def main(folder):
+def main(folder, step_scale=1.0):
+    global STEP_SCALE
+    STEP_SCALE = step_scale
     folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     for name, make in DECKS.items():
         (folder / name).write_text(make())
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).parent)
+    main(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).parent,
+         float(sys.argv[2]) if len(sys.argv) > 2 else 1.0)
