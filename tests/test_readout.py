@@ -279,12 +279,15 @@ def test_bitline_drift_fails_past_the_run():
         readout.bitline_drift_mv(drift_waves([0.01]), 3500.0)
 
 
-def test_retention_sequence_reads_both_written_words():
+def test_retention_sequence_reads_the_stored_checkerboard_after_standby():
     operations = patterns.retention_operations()
-    writes = {operation[1]: operation[2] for operation in operations if operation[0] == "write"}
+    assert not [operation for operation in operations if operation[0] == "write"]
     reads = [operation for operation in operations if operation[0] == "read"]
-    assert len(reads) == 2 and all(writes[where] == data for _, where, data in reads)
-    assert patterns.standby_end_ns(operations) == patterns.START_NS + (4 + patterns.STANDBY_CYCLES) * patterns.PERIOD_NS
+    assert [(where, data) for _, where, data in reads] == [
+        (patterns.address(0, patterns.FIRST_ROW), patterns.checkerboard(patterns.FIRST_ROW)),
+        (patterns.address(1, patterns.LAST_ROW), patterns.checkerboard(patterns.LAST_ROW))]
+    assert reads[0][2] != reads[1][2]
+    assert patterns.standby_end_ns(operations) == patterns.START_NS + (1 + patterns.STANDBY_CYCLES) * patterns.PERIOD_NS
 
 
 def read_release_waves(wordline_fall_ns, vmc_drop_ns, precharge_ns, edge_ns=450.0, vmax=1.08):

@@ -91,16 +91,16 @@ STANDBY_CYCLES = 150    # clock stopped in standby until every bitline has settl
 
 
 def retention_operations():
-    """Two writes, an edge that captures CEN high, the clock stopped in standby, then a wake and both words read.
+    """An edge that captures CEN high, the clock stopped in standby, then a wake and two words read.
 
-    The two writes complete the checkerboard that the deck stores in every other row (retention_background), so
-    that every column holds both values and each floating bitline keeps access leakage flowing both ways. A "stop"
-    cycle holds CEN high and has no clock edge.
+    The deck stores a checkerboard in every row (retention_background) by .ic, so that every column holds both
+    values and each floating bitline keeps access leakage flowing both ways. No row judges a write here, so the
+    run writes nothing: two setup writes cost about a third of its timepoints. A "stop" cycle holds CEN high and
+    has no clock edge.
     """
     near, far = address(0, FIRST_ROW), address(1, LAST_ROW)
-    near_word, far_word = checkerboard(FIRST_ROW), checkerboard(LAST_ROW)
-    return ([("idle",), ("write", near, near_word), ("write", far, far_word), ("idle",)]
-            + [("stop",)] * STANDBY_CYCLES + [("read", near, near_word), ("read", far, far_word)])
+    return ([("idle",)] + [("stop",)] * STANDBY_CYCLES
+            + [("read", near, retention_background(0, FIRST_ROW)), ("read", far, retention_background(1, LAST_ROW))])
 
 
 def retention_background(block, row):
