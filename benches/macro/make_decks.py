@@ -17,6 +17,10 @@ EDGE_NS = 0.1
 # limiting. Those events are now gentle (a staged header, shifters held while VAOK is low), so every whole-macro
 # deck runs at the default truncation-error factor (doc/failures.rst, whole-macro runs stopped by the solver).
 OPTIONS = "option method=gear reltol=1e-4 klu rshunt=1e12"
+# The retention run keeps trtol=1. At the default it stopped at ff, 70 C at 113 ns, where its 10 ns cap let the
+# solver take a 2.3 ns step across the start of the sleep edge (the delay plate crossing the TIMEB inverter's
+# threshold, which sets off SLEEP, the header's shifter and the clamps at once).
+RETENTION_OPTIONS = OPTIONS + " trtol=1"
 STEP = "1n"
 # The robustness record reruns every deck with all steps and caps scaled by this factor (make robust).
 STEP_SCALE = 1.0
@@ -220,7 +224,7 @@ def retention_deck():
              GENERATED] + supplies()
     lines += stimulus_and_macro(operations, macro=metered_macro())
     lines += initial_state(operations, path="", background=patterns.retention_background)
-    lines += [".control", OPTIONS,
+    lines += [".control", RETENTION_OPTIONS,
               f"save v(CLK) v(VA) {saved} {bitlines} i(VVA) i(VVMAX) {' '.join(sorted(set(meters.split())))}",
               f"tran {step(STEP)} {stop:g}n 0 {step(RETENTION_MAX_STEP)} uic"]
     lines += [f"meas tran va_avg avg i(VVA) from={start:g}n to={standby_end:g}n",
