@@ -117,6 +117,15 @@ Whole-macro runs stopped by the solver
        the 0.5 ns cap stopped at 432.1 ns, earlier than with trtol=1 (458.5 ns), and the pattern at sf, Vmax 1.32 V, 0 C with the
        same settings passed the 222.2 ns stop of trtol=1 but stopped at 717.2 ns, so a cap alone does not keep
        the Newton iteration from diverging and the change is not taken.
+   18. Every whole-macro deck was set to the default trtol. The retention deck without its setup writes, run on
+       the circuits of that time (ff, 70 C, Vmax 1.32 V, before the staged wake), stopped at 112.95 ns, the
+       same sleep edge as item 11. Every node was saved to the stop: the last accepted steps were 1.05, 2.11 and
+       2.32 ns long while the sleep-delay plate charged at 0.04 V/ns through 0.28 V, the threshold of the TIMEB
+       inverter, and the next step, across the onset of the whole sleep chain (TIMEB, SLEEP, the header's level
+       shifter and the clamps), diverged. The deck's 10 ns cap allows such steps, where the pattern and access
+       decks are capped at 1 ns. A run of the same deck to 115 ns, whose steps fell differently, passed the edge.
+       The retention deck keeps trtol=1 and met every retention row (0.684 nA a bit, 0 bits wrong, 0.211 mV of
+       drift, 11 minutes on a shared machine).
 
 Supply current above its limit
    The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut
