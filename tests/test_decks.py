@@ -41,3 +41,13 @@ def test_committed_decks_use_full_steps_and_the_default_trtol():
     folder = make_decks.pathlib.Path(make_decks.__file__).parent
     text = (folder / "pattern.sp").read_text()
     assert "tran 1n " in text and "trtol" not in text
+
+
+def test_pattern_wakes_once_before_a_read_phase_of_each_block():
+    operations = patterns.pattern_operations()
+    woken = [operations[index + 1][1] // 16 for index, operation in enumerate(operations)
+             if operation[0] == "idle" and index > 0]
+    assert woken == [0, 1]
+    reads = {(operation[1], operation[2]) for operation in operations if operation[0] == "read"}
+    writes = {(operation[1], operation[2]) for operation in operations if operation[0] == "write"}
+    assert reads == writes and len(reads) == 8

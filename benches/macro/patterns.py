@@ -38,8 +38,10 @@ def checkerboard(row, inverse=False):
 def pattern_operations():
     """Checkerboard in block 0 and its inverse in block 1, read back, then the two swapped.
 
-    Writing different data to the two blocks makes a lost block select show up as wrong bits. A standby
-    cycle (CEN high) comes before the first read of each block, so that every read phase starts with a wake.
+    Writing different data to the two blocks makes a lost block select show up as wrong bits. One standby cycle
+    (CEN high) comes before the reads of block 0 in the first half and before those of block 1 in the second, so
+    that a wake starts a read phase of each block. A standby cycle and its wake cost about 700 timepoints, a tenth
+    of the run, so there are no more than these two.
     """
     operations = [("idle",)]
     for swap in (False, True):
@@ -49,7 +51,7 @@ def pattern_operations():
                 words.append((address(block, row), checkerboard(row, inverse=(block == 1) != swap)))
         operations += [("write", where, data) for where, data in words]
         for index, (where, data) in enumerate(words):
-            if index % 2 == 0:
+            if index == (2 if swap else 0):
                 operations.append(("idle",))
             operations.append(("read", where, data))
     return operations
