@@ -51,3 +51,15 @@ def test_pattern_wakes_once_before_a_read_phase_of_each_block():
     reads = {(operation[1], operation[2]) for operation in operations if operation[0] == "read"}
     writes = {(operation[1], operation[2]) for operation in operations if operation[0] == "write"}
     assert reads == writes and len(reads) == 8
+
+
+def test_access_run_starts_awake_with_the_near_word_stored():
+    operations = patterns.access_operations()
+    far = patterns.address(1, patterns.LAST_ROW)
+    assert operations[patterns.FAR_WRITE_INDEX][:2] == ("write", far)
+    assert operations[patterns.FAR_READ_INDEX][:2] == ("read", far)
+    assert "idle" not in [operation[0] for operation in operations]
+    assert patterns.access_background(0, patterns.FIRST_ROW) == operations[1][2] == 0xAA
+    assert patterns.access_background(1, patterns.LAST_ROW) == 0
+    text = make_decks.readout_deck("t", operations, "x.txt", background=patterns.access_background)
+    assert "v(XDUT.XB0.XC0_0_Q)={0*vdd}" in text and "v(XDUT.XB0.XC0_1_Q)={1*vdd}" in text

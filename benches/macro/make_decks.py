@@ -132,13 +132,13 @@ def initial_state(operations, path="XDUT.", background=lambda block, row: 0):
 
 
 def readout_deck(title, operations, data_file, assist_off=False, extra=None, period_ns=patterns.PERIOD_NS,
-                 max_step=STEP):
+                 max_step=STEP, background=lambda block, row: 0):
     """extra: (file name, vectors) of internal nodes written beside the Q waveforms."""
     stop = patterns.scaled(patterns.START_NS + len(operations) * patterns.PERIOD_NS, period_ns)
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     extra_file, extra_vectors = extra if extra else (None, "")
     lines = [title, GENERATED] + supplies() + stimulus_and_macro(operations, assist_off, period_ns=period_ns)
-    lines += initial_state(operations)
+    lines += initial_state(operations, background=background)
     lines += [".control", OPTIONS, f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
               f"tran {step(max_step)} {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data_file} v(CLK) v(VA) {saved}"]
@@ -417,7 +417,7 @@ DECKS = {
     "access.sp": lambda: readout_deck(
         "access bench: reads that turn every Q bit over", patterns.access_operations(), "access.txt",
         extra=("release.txt", "v(XDUT.B1_LWL15) v(XDUT.PCHB1) v(XDUT.WE1) v(XDUT.B1_BL1) v(XDUT.B1_VWL) "
-                              "v(XDUT.B1_VMC) v(VMAX)")),
+                              "v(XDUT.B1_VMC) v(VMAX)"), background=patterns.access_background),
     "confirm.sp": lambda: readout_deck(
         "low-Va confirmation: one write and one read of each value in each block, assisted",
         patterns.confirm_operations(), "confirm.txt", period_ns=patterns.CONFIRM_PERIOD_NS, max_step=CONFIRM_STEP),

@@ -57,18 +57,26 @@ def pattern_operations():
     return operations
 
 
-FAR_WRITE_INDEX = 2     # the write to the far word in access_operations, whose end the access bench checks
-FAR_READ_INDEX = 4      # the first read of the far word, whose end the access bench checks
+FAR_WRITE_INDEX = 0     # the write to the far word in access_operations, whose end the access bench checks
+FAR_READ_INDEX = 2      # the first read of the far word, whose end the access bench checks
+ACCESS_NEAR_WORD = 0xAA
 
 
 def access_operations():
     """Reads that turn every Q bit over, from the farthest row of each block.
 
-    The last read raises CEN at its hold time, which must not cut the access short.
+    The run starts awake with the near word already stored (access_background), because no row judges a setup
+    write or a wake here, and each costs about a tenth of the run. The last read raises CEN at its hold time,
+    which must not cut the access short.
     """
     near, far = address(0, FIRST_ROW), address(1, LAST_ROW)
-    return [("idle",), ("write", near, 0xAA), ("write", far, 0x55),
-            ("read", near, 0xAA), ("read", far, 0x55), ("read", near, 0xAA, "cen_hold")]
+    return [("write", far, 0x55), ("read", near, ACCESS_NEAR_WORD), ("read", far, 0x55),
+            ("read", near, ACCESS_NEAR_WORD, "cen_hold")]
+
+
+def access_background(block, row):
+    """The word that the access run stores by .ic in a row it does not write."""
+    return ACCESS_NEAR_WORD if (block, row) == (0, FIRST_ROW) else 0
 
 
 def activity_operations():
