@@ -158,8 +158,7 @@ def supply_averages(start_ns, stop_ns):
 
 def activity_deck():
     operations = patterns.activity_operations()
-    # The first write also wakes the macro from the idle cycle's standby, so the average starts at the second
-    # write and covers the whole write and read pairs that run with CEN low throughout.
+    # The average starts at the second write, clear of the start from .ic, and covers whole write and read pairs.
     writes = [index for index, operation in enumerate(operations) if operation[0] == "write"]
     first = patterns.START_NS + writes[1] * patterns.PERIOD_NS
     stop = patterns.START_NS + len(operations) * patterns.PERIOD_NS

@@ -80,8 +80,11 @@ def access_background(block, row):
 
 
 def activity_operations():
-    """Eight cycles alternating writes and reads, with the data turning over each time."""
-    operations = [("idle",)]
+    """Eight cycles alternating writes and reads, with the data turning over each time.
+
+    The run starts awake: the supply current is that of continuous access, so no standby cycle comes first.
+    """
+    operations = []
     for step in range(4):
         where = address(step % 2, FIRST_ROW if step < 2 else LAST_ROW)
         data = 0x55 if step % 2 == 0 else 0xAA
