@@ -5,6 +5,8 @@ import subprocess
 import sys
 import tempfile
 
+from benches import runtimes
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # TESTBENCHES
@@ -74,3 +76,5 @@ if __name__ == "__main__":
         main(sys.argv[1:])
     except (SelftestError, OSError) as error:
         sys.exit(f"selftest: {error}")
+    finally:
+        print(runtimes.cpu_line())

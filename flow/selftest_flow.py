@@ -156,5 +156,15 @@ def main():
     return 0
 
 
+def cpu_line():
+    """This process's and its waited-for children's CPU time, the figure that benches.runtimes reads."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}"
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        status = main()
+    finally:
+        print(cpu_line())
+    sys.exit(status)

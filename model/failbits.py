@@ -3,11 +3,11 @@
 import csv
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from statistics import NormalDist
 
 import numpy as np
 
+from benches import runtimes
 from model import decks, margins, periphery
 
 NORMAL = NormalDist()
@@ -200,9 +200,8 @@ def bench():
     figures = {}
     counts = {}
 
-    # The two modes run side by side, one ngspice each, so that a run ends in about half the time.
-    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
-        grids = dict(zip(MODES, pool.map(lambda mode: _grid(header, netlist, folder, mode), MODES)))
+    # The modes run one after the other, so that one worker takes one core as signoff's -j counts it.
+    grids = {mode: _grid(header, netlist, folder, mode) for mode in MODES}
 
     # MARGIN STATISTICS
     worst = {}
@@ -218,8 +217,7 @@ def bench():
     write_counts(os.path.join(folder, "failbits.csv"), GRID, counts)
 
     # TRANSISTOR ZERO POINTS AND PERIPHERY
-    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
-        limits = dict(zip(MODES, pool.map(lambda mode: _limits(header, netlist, folder, mode, worst[mode]), MODES)))
+    limits = {mode: _limits(header, netlist, folder, mode, worst[mode]) for mode in MODES}
     for mode in MODES:
         figures[f"zero_transistor_{mode}_v"], figures[f"periphery_vmin_{mode}_v"] = limits[mode]
         figures[f"vmin_{mode}_v"] = mode_vmin(figures[f"cell_vmin_{mode}_v"], figures[f"periphery_vmin_{mode}_v"])
@@ -253,4 +251,8 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        status = main()
+    finally:
+        print(runtimes.cpu_line())
+    sys.exit(status)

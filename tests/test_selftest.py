@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -66,13 +67,17 @@ def run_command(kind, folder):
 def test_bench_passes(tmp_path):
     result = run_command("bench", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["failures = 0"]
+    figure, cpu = result.stdout.splitlines()
+    assert figure == "failures = 0"
+    assert re.fullmatch(r"cpu_s = \d+\.\d", cpu)
 
 
 def test_reset_passes(tmp_path):
     result = run_command("reset", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["unknown_outputs = 0"]
+    figure, cpu = result.stdout.splitlines()
+    assert figure == "unknown_outputs = 0"
+    assert re.fullmatch(r"cpu_s = \d+\.\d", cpu)
 
 
 def test_reset_counts_a_register_without_reset(tmp_path):
