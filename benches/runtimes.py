@@ -1,8 +1,9 @@
 """Per-bench CPU time of one signoff run, read from its run folders, as an RST table sorted by total time.
 
-A deck's run folder holds the deck that signoff wrote (run.sp) before it started ngspice, and the log (run.log)
-that ngspice wrote until it ended. Each run is one single-threaded ngspice process on its own core, so the time
-between the two files is that run's CPU time.
+A deck's run folder holds the deck (run.sp) and the log (run.log) that ngspice wrote from its start to its end.
+Signoff writes the deck before the run waits for a free core, and opens the log once it has one, so a run is
+timed from the log's creation to its last write, never from the deck. Each run is one single-threaded ngspice
+process on its own core, so that time is the run's CPU time.
 
 A command bench's run folder holds signoff's record of the command line (command.log.cmd), written just before
 the command started, and its output (command.log). Signoff keeps no CPU time of a command, and a command may
@@ -13,6 +14,7 @@ import collections
 import pathlib
 import re
 import resource
+import subprocess
 import sys
 
 CPU_FIGURE = "cpu_s"
@@ -34,15 +36,37 @@ def cpu_line():
 
 # RUN FOLDERS
 
-def run_seconds(folder):
+def log_times(logs):
+    """{log: (made, last written)} in seconds. Python's os.stat gives no creation time on Linux, so GNU stat reads it."""
+    logs = [pathlib.Path(log) for log in logs]
+    if not logs:
+        return {}
+    done = subprocess.run(["stat", "--format=%.9W %.9Y", "--", *map(str, logs)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimesError(f"stat: {done.stderr.strip()}")
+    times = {}
+    for log, line in zip(logs, done.stdout.splitlines()):
+        try:
+            made, written = (float(word) for word in line.split())
+        except ValueError:
+            raise RuntimesError(f"{log}: stat gave {line!r}") from None
+        if not made > 0:
+            raise RuntimesError(f"{log}: the file system records no creation time")
+        times[log] = (made, written)
+    if len(times) != len(logs):
+        raise RuntimesError(f"stat gave {len(times)} times for {len(logs)} files")
+    return times
+
+
+def run_seconds(folder, times=None):
     folder = pathlib.Path(folder)
     deck, log = folder / "run.sp", folder / "run.log"
     if not deck.is_file() or not log.is_file():
         raise RuntimesError(f"{folder}: a run folder needs run.sp and run.log")
-    seconds = log.stat().st_mtime - deck.stat().st_mtime
-    if seconds < 0:
-        raise RuntimesError(f"{folder}: run.log is older than run.sp")
-    return seconds
+    made, written = (times or log_times([log]))[log]
+    if written < made:
+        raise RuntimesError(f"{folder}: run.log was last written before it was made")
+    return written - made
 
 
 def command_seconds(folder):
@@ -64,13 +88,16 @@ def command_seconds(folder):
 def bench_times(root):
     """{bench: [seconds of each run]}, where a run folder's bench is the folder above it."""
     root = pathlib.Path(root)
-    decks = [(path.parent, run_seconds) for path in root.rglob("run.sp")]
-    commands = [(path.parent, command_seconds) for path in root.rglob("command.log.cmd")]
+    decks = sorted(path.parent for path in root.rglob("run.sp"))
+    commands = sorted(path.parent for path in root.rglob("command.log.cmd"))
     if not decks and not commands:
         raise RuntimesError(f"{root}: no run folders")
+    logs = log_times(folder / "run.log" for folder in decks if (folder / "run.log").is_file())
+    found = [(folder, run_seconds(folder, logs)) for folder in decks]
+    found += [(folder, command_seconds(folder)) for folder in commands]
     times = collections.defaultdict(list)
-    for folder, seconds in sorted(decks + commands, key=lambda entry: entry[0]):
-        times[folder.parent.name].append(seconds(folder))
+    for folder, seconds in sorted(found):
+        times[folder.parent.name].append(seconds)
     return dict(times)
 
 

@@ -37,14 +37,15 @@ Xmux q out 0 0 va 0 sg13g2_mux2_1
 .control
 option method=gear reltol=1e-4
 
-* Bisect 12 times within +-60 mV, to 0.03 mV. SL below SR after SAE means the latch read BL above BLB.
+* Bisect 10 times within +-60 mV, to 0.12 mV, about a hundredth of the 10 mV limit on sigma. SL below SR
+* after SAE means the latch read BL above BLB.
 * An offset outside the range leaves one end of the interval where it started, and gives no figure.
 set low = -0.06
 set high = 0.06
 let low_moved = 0
 let high_moved = 0
 let count = 0
-while count < 12
+while count < 10
   let mid = ($low + $high)/2
   let half = mid/2
   let neg_half = -mid/2

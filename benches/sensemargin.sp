@@ -181,15 +181,17 @@ XSA7 VA VA SAE0 OUT7 VA 0 sense_amp
 
 .control
 option method=gear reltol=1e-4 klu noopiter
-save v(CLK) v(VA) v(SAE0) v(BL) v(BLB) v(OUT) v(LWL) v(xc15.q)
-tran 0.2n 30n
+save v(CLK) v(VA) v(SAE0) v(BL) v(BLB) v(OUT) v(xc15.q)
+* The run ends 1.4 ns after the read. At ss, 0 C the bitlines are back at Va by 25.6 ns (sample 1), and every
+* later nanosecond costs timepoints without moving a figure.
+tran 0.2n 27n
 let va_half = 0.5*v(va)[0]
 meas tran t_clk when v(clk)=$&va_half rise=1
 meas tran t_sae when v(sae0)=$&va_half rise=1
 meas tran bl_sae find v(bl) at=$&t_sae
 meas tran blb_sae find v(blb) at=$&t_sae
-meas tran out_end find v(out) at=29.8n
-meas tran q_end find v(xc15.q) at=29.8n
+meas tran out_end find v(out) at=26.8n
+meas tran q_end find v(xc15.q) at=26.8n
 let split_mv = (blb_sae - bl_sae)*1000
 let sae_ns = (t_sae - t_clk)*1e9
 let read_right = (out_end lt va_half) and (q_end lt va_half)

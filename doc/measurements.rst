@@ -593,3 +593,71 @@ the first 40 minutes, which lengthens the pattern runs.
     pch                           5          0.0          0.01
     all                        1452        704.5         45.86
     ========================  =====  ===========  ============
+
+Block and command benches in CI
+-------------------------------
+
+Each change below was run beside the deck or code that it replaces, at the corner named, with the figures side by
+side. A change is kept only where every figure stays within the bound given with it. Other work shared the
+machine, so the iteration counts of sample 1 are the steadier measure of the saving.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 26 24
+
+   * - Change, bench and corner
+     - Before
+     - After
+     - Figures and bound
+   * - Model bench with its two modes one after the other, so that one worker takes one core (tt, sample 1, run
+       with the header and netlist that ``signoff sim`` gave sample 1, ``/usr/bin/time``)
+     - 777.2 s user, 5.4 s system, 7:19.5 of wall time at 178% of one core
+     - 850.0 s user, 5.6 s system (cpu_s 855.6), 14:31.0 at 98%
+     - Bound: identical, because the decks are the same. Every printed figure is the same to four places
+       (vmin_gap_mv 51.5000, zero_error_mv 3.9051, vmin_assist_v 0.6250, vmin_off_v 0.6765), and so are
+       failbits.csv and the list of runs. The CPU time differs by the load of the shared machine.
+   * - Planted fault we_early_release aimed at the column write bench instead of the access deck
+     - the fault reran write_release, two whole-macro access runs at sf and ss, Vmax 1.32 V (the CI table above
+       gives the access deck 171.0 CPU minutes over 14 runs)
+     - two column-write runs, 23.9 s (sf) and 27.7 s (ss) of wall time under ``signoff sim``
+     - column_write_release on the correct design 2.62 ns (sf) and 4.34 ns (ss), with the patch -0.66 and
+       -0.63 ns. The access deck gives write_release 2.49 ns at sf on the extracted core.
+   * - Sense margin ending at 27 ns instead of 30 ns, without the unused LWL vector (ss, 0 C, Vmax 1.08 V,
+       30 samples, ``-j 2``)
+     - 835.2 s user; 15.0 CPU minutes by benches.runtimes. Sample 1 alone: 2290 iterations, 348 accepted
+       timepoints, 24.9 s
+     - 669.1 s user; 11.2 CPU minutes. Sample 1: 2125 iterations, 323 timepoints, 23.6 s
+     - Bound: sae_ns and split_mv within 2%, read_right unchanged. All three are identical in every one of the
+       30 samples, and in 2 samples at each of ss and sf, 0 and 70 C. sense_split stays 109.84 mV.
+   * - Sense-amplifier offset bisected 10 times instead of 12, to 0.12 mV (ss, 30 samples, ``-j 2``)
+     - 130.2 s user; 2.5 CPU minutes. Sample 1: 4002 iterations, 1022 timepoints
+     - 112.8 s user; 2.1 CPU minutes. Sample 1: 3340 iterations, 852 timepoints
+     - Bound: each sample within half of the coarser step (0.06 mV), sigma within 0.05 mV. Largest change
+       0.044 mV, sigma 6.3158 to 6.3205 mV. The ten decisions are the first ten of the twelve, so the bound
+       holds at every corner by construction.
+
+Not taken:
+
+- Sense-amplifier offset with SAE at 0.3 ns instead of 1 ns and the latch read 2.9 ns after it (tran to 3.5 ns).
+  Sample 1 at ss kept its figure and took 3692 iterations against 4002, but over all five corners 120 of the 150
+  offsets moved, by up to 1.73 mV at sf, so the 1 ns before SAE is not idle. Read 2.4 ns after SAE, sample 1 moved
+  from 2.2705 to 2.3291 mV.
+- Sense margin with the seven other sense amplifiers replaced by their 56 fF of SAE load. It took 2298 iterations
+  against 2125 and moved the split from 380.8 to 376.6 mV.
+- Sense margin with its static inputs taken straight from the sources instead of through kit buffers. It removes
+  devices ahead of the column, which shifts every later mismatch draw: the split of sample 1 moved from 380.8 to
+  316.5 mV, so no sample can be compared with its old value.
+- Operating-point settings for the sense margin (without noopiter, itl1=200 or 400, gminsteps=3, source stepping
+  alone, rshunt=1e12). Each took as many or more iterations than the 276 of dynamic gmin stepping, or failed.
+
+Per-run CPU time is now read from each run folder as follows.
+
+- A deck run is timed from the creation of its log to the log's last write. Signoff writes run.sp before the run
+  waits for a free core, so the earlier tables, timed from run.sp, counted those waits. In a ``signoff sim`` of
+  saoffset at ``-j 1`` (150 runs) the old reading gave 23.6 CPU minutes, the log's own times 11.8, and
+  ``/usr/bin/time`` 11.55 (686.8 s user, 6.5 s system). The CI tables above were read the old way, so a bench
+  whose runs queued is overstated there by its wait.
+- Signoff keeps no CPU time of a command bench, only the times of command.log.cmd and command.log, which are wall
+  time and include a wait for a core. Every command bench (model, selftest, selftest_reset, selftest_flow) therefore
+  prints its own user and system time, with that of every child it has waited for, as the figure cpu_s, which no
+  row judges. ``signoff sim`` of selftest_flow printed cpu_s 97.7, against 98 s of CPU that make took.

@@ -2,19 +2,24 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 import pytest
 
 from benches import runtimes
 
 
-def make_run(root, bench, name, seconds):
+def make_run(root, bench, name, seconds, waited=0.0):
+    """A deck's run folder whose log was last written the given seconds after it was made, and whose deck was
+    written the given wait before the log."""
     folder = root / "spec" / bench / name
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text("* deck\n")
     (folder / "run.log").write_text("log\n")
-    os.utime(folder / "run.sp", (1000.0, 1000.0))
-    os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+    made, _ = runtimes.log_times([folder / "run.log"])[folder / "run.log"]
+    os.utime(folder / "run.sp", (made - waited, made - waited))
+    os.utime(folder / "run.log", (made + seconds, made + seconds))
+    return folder
 
 
 @pytest.mark.parametrize("order", [["access", "pattern"], ["pattern", "access"]])
@@ -35,10 +40,30 @@ def test_missing_log_fails(tmp_path):
         runtimes.bench_times(tmp_path)
 
 
-def test_log_older_than_deck_fails(tmp_path):
+def test_log_written_before_made_fails(tmp_path):
     make_run(tmp_path, "access", "tt", -5.0)
-    with pytest.raises(runtimes.RuntimesError, match="older"):
+    with pytest.raises(runtimes.RuntimesError, match="before it was made"):
         runtimes.bench_times(tmp_path)
+
+
+def test_wait_for_a_core_is_not_counted(tmp_path):
+    make_run(tmp_path, "saoffset", "ss_sample_1", 3.0, waited=4.0)
+    make_run(tmp_path, "saoffset", "ss_sample_2", 5.0, waited=0.5)
+    seconds = runtimes.bench_times(tmp_path)["saoffset"]
+    assert seconds == [pytest.approx(3.0, abs=1e-3), pytest.approx(5.0, abs=1e-3)]
+
+
+def test_log_times_of_a_new_file(tmp_path):
+    log = tmp_path / "run.log"
+    before = time.time()
+    log.write_text("log\n")
+    made, written = runtimes.log_times([log])[log]
+    assert before - 1 < made <= written < before + 5
+
+
+def test_log_times_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(runtimes.RuntimesError, match="stat"):
+        runtimes.log_times([tmp_path / "run.log"])
 
 
 def test_no_runs_fails(tmp_path):

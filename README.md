@@ -29,6 +29,7 @@ the schematic at Va 0.7 V. A row's figure is its worst case over the corners and
 | startup_vmax_current, 10 samples a corner | at most 1 uA | 0.065 uA | met |
 | read_release, every corner, 0 and 70 C | at least 0 ns | 1.56 ns at ff, 70 C; 5.02 ns at ss, 0 C (extracted) | met |
 | write_release and write_lead, Vmax 1.32 V | at least 0 ns | write_release 2.49 ns, write_lead 1.92 ns, both at sf (extracted) | met |
+| column_write_release, one column's write with the control, Vmax 1.32 V, sf and ss | at least 0 ns | 2.62 ns at sf, 4.34 ns at ss (schematic) | met |
 | wake_time to BUSY's reset at the flip-flops, ss | at most 20 ns | 15.94 ns (published CEN setup 17 ns) | met |
 | wake_clock_taken, clock 17 ns after CEN, ss | BUSY rises | BUSY rose | met |
 | va_detect_rearm and va_detect_rearm_hold, 10 samples a corner | 100 mV, 30 mV | VAOK 0.0044 mV after Va falls, rails 0.015 mV above Va on the second ramp; release Va 0 to 0.30 V | met |
@@ -49,7 +50,8 @@ the schematic at Va 0.7 V. A row's figure is its worst case over the corners and
 CI cost: the whole `.ci/run` of 70c2fb6 took 106.9 minutes of wall time and 745 CPU minutes (44504 s user, 211 s
 system, by /usr/bin/time) on 8 cores, with the sign-off's spec check at 92.6 minutes; pattern 191 CPU minutes over 6
 runs (longest 41.3), access 181 over 14, pattern_ao 86 over 2 (longest 44.5), sensemargin 71 over 120, powerup 31
-over 50 (`python3 -m benches.runtimes build/signoff/sram`, which counts ngspice decks only). The model bench's two
+over 50 (`python3 -m benches.runtimes build/signoff/sram`, which then counted ngspice decks only and timed them
+from their deck files, so a run's wait for a core was counted too). The model bench's two
 samples took 43 CPU minutes in a `signoff sim` run of the same bench (19:05 UTC) (13 minutes of wall time, each sample running
 its two modes side by side). The aim of at most 200 CPU minutes, no run over 25 minutes and under 40 minutes on 8
 cores is missed, and so is the 240 CPU-minute bound that a 2-core machine needs. The NaN stops that force trtol=1
@@ -58,6 +60,9 @@ ngspice retries from the NaN iterate (doc/failures.rst, "Whole-macro runs stoppe
 cap with the default trtol saved a third of the access deck's time but still stopped two other decks, so it is not
 taken. The assist-off pattern's rows now come first among the project rows, so its two long runs start earlier.
 Every row, corner, sample and fault was kept.
+Since that run the model bench runs its two modes one after the other on one core, the planted WE fault reruns
+the column write bench instead of the access deck, the sense margin ends at 27 ns and the offset search takes ten
+steps (Measurements, "Block and command benches in CI").
 
 The fail-bit model, the March C- self-test with its bench, reset test and stock flow, the logic fault and the
 datasheet are built. The circuit fault that moves the gap waits for level shifters that keep pace at low Va.
