@@ -38,7 +38,8 @@ First review
      - high
      - WE, precharge and RD or WR are released by BUSY, which falls two delay stages after WLEN and after the
        wordline fall that the wldrv bench measures
-     - write_release (access bench at sf and ss, Vmax 1.32 V); function_corners
+     - write_release (access bench at sf and ss, Vmax 1.32 V); column_write_release (columnwrite bench, the
+       planted WE fault's row); function_corners
    * - 5
      - Power-up with Va at 0 V: undriven level shifters turn Vmax headers on
      - high
