@@ -636,6 +636,11 @@ machine, so the iteration counts of sample 1 are the steadier measure of the sav
        0.044 mV, sigma 6.3158 to 6.3205 mV. The ten decisions are the first ten of the twelve, so the bound
        holds at every corner by construction.
 
+The model bench's two samples under ``signoff sim signoff/sram.toml model --corner tt -j 2`` then took 29.0 CPU
+minutes by benches.runtimes (cpu_s 818.6 and 922.3 s) against 1744.5 s by ``/usr/bin/time``, and 15.7 minutes of
+wall time on two cores. Sample 1 gave the same figures as above, and sample 2 vmin_gap_mv 56.2 and zero_error_mv
+3.9051.
+
 Not taken:
 
 - Sense-amplifier offset with SAE at 0.3 ns instead of 1 ns and the latch read 2.9 ns after it (tran to 3.5 ns).
