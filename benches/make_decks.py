@@ -356,14 +356,31 @@ def ramp_deck():
     requests = [f"{kind}{block}" for kind in ("RD", "WR") for block in range(tile.BLOCKS)]
     enables = [f"WLEN{block}" for block in range(tile.BLOCKS)]
     wordlines = [f"GWL{row}" for row in range(tile.ROWS)]
-    saved = " ".join(f"v({node})" for node in ["VA", "VMAX", "VAOK", "SLEEP", "AOR"] + rails + requests + enables
-                     + wordlines)
+    saved = " ".join(f"v({node})" for node in ["VA", "VMAX", "VAOK", "SLEEP", "AOR", "VAP"] + rails + requests
+                     + enables + wordlines)
     window = f"from={first:g}n to={RAMP_WINDOW_END_NS:g}n"
-    lines += ["", ".control", STIFF_OPTIONS, f"save {saved}", f"tran 0.1n {RAMP_STOP_NS:g}n 0 {RAMP_MAX_STEP} uic",
-              "", "* rails above Va"]
+    lines += ["", ".control", STIFF_OPTIONS, f"save {saved} i(VVA)",
+              f"tran 0.1n {RAMP_STOP_NS:g}n 0 {RAMP_MAX_STEP} uic",
+              "", "* rails above Va",
+              "* With Va at 0 V the off Vmax headers leave each rail some tens of mV up, which no device can pull",
+              "* down, so a rise is taken above the higher of Va and the rail's own level when the ramp starts."]
     for rail in rails:
-        lines += [f"let above_{rail} = v({rail}) - v(VA)", f"meas tran above_{rail}_max max above_{rail} {window}"]
+        lines += [f"meas tran {rail}_start find v({rail}) at={first:g}n",
+                  f"let above_{rail} = v({rail}) - max(v(VA), {rail}_start)",
+                  f"meas tran above_{rail}_max max above_{rail} {window}"]
     lines += _largest("excursion_mv", [f"above_{rail}_max" for rail in rails])
+    lines += _largest("rail_start_mv", [f"{rail}_start" for rail in rails])
+
+    lines += ["", "* VAP through the ramp",
+              "* VAP floats up as Vmax comes up, while SLEEP cannot yet work the discharge device, so the rise is",
+              "* taken above VAP's level when the ramp starts.",
+              f"meas tran vap_start find v(VAP) at={first:g}n",
+              f"meas tran vap_high max v(VAP) {window}",
+              "let vap_rise_mv = (vap_high - vap_start) * 1e3",
+              "let vap_start_mv = vap_start * 1e3",
+              "", "* peak current from Va through the ramp",
+              f"meas tran va_draw min i(VVA) {window}",
+              "let va_peak_ua = -va_draw * 1e6"]
     groups = {"request_mv": requests, "wordline_enable_mv": enables, "global_wordline_mv": wordlines}
     for figure, nodes in groups.items():
         lines += ["", f"* {figure.replace('_mv', '').replace('_', ' ')} through the ramp"]
@@ -383,8 +400,9 @@ def ramp_deck():
               f"meas tran aor_high max v(AOR) from={RAMP_CLOCK_NS[0]:g}n to={RAMP_STOP_NS:g}n",
               "let aor_mv = aor_high * 1e3",
               "let aor_cleared = aor_high lt (v(VA)[length(v(VA)) - 1] / 2)"]
-    for figure in ["excursion_mv", "request_mv", "wordline_enable_mv", "global_wordline_mv", "vaok_va_mv",
-                   "sleep_at_vaok_mv", "sleep_min_mv", "aor_mv", "aor_cleared"]:
+    for figure in ["excursion_mv", "rail_start_mv", "vap_rise_mv", "vap_start_mv", "va_peak_ua", "request_mv",
+                   "wordline_enable_mv", "global_wordline_mv", "vaok_va_mv", "sleep_at_vaok_mv", "sleep_min_mv",
+                   "aor_mv", "aor_cleared"]:
         lines.append(f'echo "{figure} = $&{figure}"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -23,7 +23,7 @@ XCDL DELAY VSS cap_cmim w=4u l=4u $ about 24 fF
 * VAOK low holds the plate charged, so the delay has already ended when Va comes up with CEN high, and the domain
 * does not wake for one delay while Va is still below the logic's working range. XNDV cuts the discharge meanwhile,
 * because below about 0.45 V BUSY floats and REQB sat near mid-rail, and XNDL then won against XPDV.
-XPDV DELAY VAOK VA VA sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate at Vmax once Va is up, so off deep
+XPDV DELAY VAOK VA VA sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ fills the plate before VAOK rises on only 0.3 to 0.45 V of gate drive; off deep once Va is up
 XNDV DKN VAOK VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ gate at Vmax, so XNDL keeps its speed
 XPDT TIMEB DELAY VA VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off in standby
 XNDT TIMEB DELAY VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ balances XPDT
@@ -45,6 +45,7 @@ XNSS SLEEP SLEEPB VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 as=0.272p ad=0.272p 
 
 * HEADER GATE
 XLS SLEEP VA VMAX HOFF HON VSS level_shifter
+XPLH HOFF VAOK VMAX VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds HON low, so the header off, while VAOK is low
 XPGH HGATE HON VMAX VMAX sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ turns the header off within a few nanoseconds
 XPGV HGATE VAOK VMAX VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the header off while Va comes up
 * Two off devices in the pull-down stack keep the Vmax leakage of this wide driver low.

@@ -2,7 +2,10 @@
 * CELL SUPPLY
 * Every pMOS that is off while idle is drawn long, because a pMOS at 0.50 um leaks a ninth of 0.13 um at ff 70 C.
 * The nMOS stay at 0.13 um, where the halo leaves them the lowest off current.
+* The shifter's input is undriven while VAOK is low, so RHB is held at Vmax and RH stays low. When VAOK rises,
+* the pull-down of RH meets no fight at the low Va of that moment.
 XRLS RD VA VMAX RH RHB VSS level_shifter
+XPRH RHB VAOK VMAX VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds RH low while VAOK is low, about four times the shifter's XP2 so the Vmax ramp sets it
 
 * hold request
 XPR1 RSTOP RH VMAX VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum-class gate
@@ -38,6 +41,7 @@ XHRVA VMC RGVA VA VMAX sg13_lv_pmos w=6.00u l=0.13u ng=1 as=2.040p ad=2.040p ps=
 
 * WORDLINE SUPPLY
 XWLS WR VA VMAX WH WHB VSS level_shifter
+XPWH WHB VAOK VMAX VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as XPRH
 
 * hold request
 XPW1 WSTOP WH VMAX VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum-class gate

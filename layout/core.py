@@ -23,11 +23,12 @@ ROWS, COLUMNS = 16, 8
 FINGER_MAX = 1500        # every n-well stays under 3 um across, where the deck would grow nBuLay
 TRACK = 420
 STAGES = [("XH@VA", ""), ("XP@11", "XN@11"), ("XP@10", "XN@10"), ("XP@8 XP@9", "XN@8 XN@9"),
-          ("XP@2 XP@1", "XN@2 XN@1"), ("X@LS.XP2 X@LS.XP1 X@LS.XPI", "X@LS.XN2 X@LS.XN1 X@LS.XNI"),
+          ("XP@2 XP@1", "XN@2 XN@1"), ("X@LS.XP2 X@LS.XP1 XP@H X@LS.XPI", "X@LS.XN2 X@LS.XN1 X@LS.XNI"),
           ("XP@3 XP@4 XP@5", "XN@4 XN@3 XN@5"), ("XP@6", "XN@6"), ("XP@7", "XN@7"), ("XH@MX", "")]
 RAILS = {("VSS", False): -800, ("VAOK", False): -1220,                   # under the nMOS row
          ("VMAX", True): 700, ("VA", True): 1120, ("VAOK", True): 1540, ("VMC", True): 2380, ("VWL", True): 2380}
 LONG = 4000              # nets longer than this keep the tracks beside them clear
+TIE_REACH = 18000        # nMOS Activ to the nearest substrate tie, under the 20 um latch-up rule
 WEAKEST = ["H", "NV", "NVB", "STOP", "N3B", "N3", "GMX", "GVA"]   # by driver strength, first served nearest its devices
 STRAPS = {"VSS": -600, "VMAX": -1100, "VMC": -1600, "VA": -2100, "VAOK": -2600}
 
@@ -245,7 +246,7 @@ def selector_half(name, parts, straps):
 
     # placement, keeping each nMOS channel wire clear of the pMOS wires of other nets
     placed, ties, wells = [], [(False, 0, "VSS")], []
-    upper_x, lower_x, body = 0, 750, None
+    upper_x, lower_x, body, tie_end = 0, 750, None, 300
     for upper, lower in stages:
         upper_x = lower_x = max(upper_x, lower_x)
         for part in upper:
@@ -262,6 +263,9 @@ def selector_half(name, parts, straps):
         taken = [(x, net) for part, left, flip in placed if flip
                  for net, x, _ in transistor(scratch, part, left, 0, True) if isinstance(net, str)]
         for part in lower:
+            if lower_x + 2 * reach(part) + 300 - tie_end > TIE_REACH:
+                ties.append((False, lower_x + 200, "VSS"))
+                tie_end, lower_x = lower_x + 500, lower_x + 950
             while any(isinstance(net, str) and abs(x - other) < 390 and (net, x) != (other_net, other)
                       for net, x, _ in transistor(scratch, part, lower_x, 0, False) for other, other_net in taken):
                 lower_x += 10
