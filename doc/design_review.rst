@@ -228,9 +228,11 @@ that figure.
      - SLEEP was not forced high while Va came up, and the selectors drove VMC towards Vmax
      - medium
      - The standby switch's pMOS that conduct in standby have their n-wells on Va, and VAOK cuts the sleep-delay
-       discharge. The selectors' shifters still come up set and drive VMC and VWL to Vmax when VAOK rises, which
-       needs a selector or detector change (open)
-     - ramp_rail_excursion on the va_ramp bench, 2 samples at every corner (missed, in signoff/pending)
+       discharge and fills its plate. Every level shifter on Vmax, the standby switch's included, is held in its
+       standby state while VAOK is low by a pMOS from Vmax on its output that is high in standby, so VAOK's rise
+       changes no rail
+     - ramp_rail_excursion, ramp_vap_rise and ramp_va_peak_current on the va_ramp bench, 2 samples at every
+       corner; powerup_sequence
    * - 25
      - The ASSIST_OFF register had no power-on state
      - medium

@@ -403,3 +403,40 @@ Self-test flow stopped in clock-tree synthesis
    buffers. The SDC gave the hold check the 0.25 ns uncertainty of the setup check and let every input change at
    the clock edge. With 0.05 ns of hold uncertainty and a 0.2 ns minimum input delay the flow inserted 5 hold
    buffers and routed clean.
+
+Power-up with Va ramping under Vmax
+-----------------------------------
+
+Rails to Vmax as VAOK rises
+   The selectors' shifters came up with RH and WH high under Vmax and could not flip at the Va where VAOK rose, so
+   ramp_rail_excursion was 576 to 1049 mV at every corner. The standby switch's own shifter (XLS) was outside
+   VAOK's hold as well.
+
+   1. A pMOS from Vmax, gated by VAOK, on the shifter output that is high in standby (RHB and WHB in the
+      selector, HOFF in the standby switch), 0.30/0.13 um. While VAOK is low it holds that side at Vmax, so the
+      cross-coupled load of the other side stays off, and when VAOK rises the pull-down meets no fight. The level
+      shifter itself is unchanged. On va_ramp at tt sample 1 the rails then stayed below Va from the start of
+      the ramp, but the row still read 75.8 mV. The figure was taken at 250 ns, where Va is still 0 V and the off
+      Vmax headers hold each rail 57 to 83 mV up (tt to ff), which nothing can pull down while Va is absent. The
+      row now takes the rise above the higher of Va and the rail's own level when the ramp starts, as
+      va_detect_rearm_hold already did, and the deck prints the start level beside it (rail_start_mv).
+   2. The same runs showed the VAP domain waking once at tt sample 1 (SLEEP at 0 V for about 3 ns at 427 ns,
+      VAP to 0.69 V, 515 uA from Va), which is also the case without the new pMOS (SLEEP minimum -0.73 mV on
+      the previous netlist). The sleep-delay plate was only at 0.10 V when VAOK rose, because XPDV (0.30 um)
+      had only 0.3 to 0.45 V of gate drive. So the delay started empty and SLEEP fell for one delay. XPDV at
+      2.00 um fills the plate to Va before VAOK rises (0.45 V at 380 ns), and the sleep delay grows from 21.8 to
+      22.6 ns at tt and from 41.8 to 43.2 ns at ss.
+   3. In the drawn block the new device went into the shifter's stage, which made each selector half 1.4 um
+      wider, and DRC failed LU.b (an nMOS more than 20 um from a substrate tie). The row of nMOS now gets a
+      substrate tie wherever the next device would end more than 18 um from the last one.
+
+   With these, va_ramp gave rail rises of at most 0.22 mV, VAP rises of at most 16.0 mV (ss) and a peak Va
+   current of 6.3 to 12.8 uA over every corner and sample
+   (`signoff sim signoff/sram.toml va_ramp --corner tt,ss -j 2` and `--corner ff,sf,fs -j 2`).
+
+Power-up sequence deck stopped with the macro asleep
+   With the domain no longer waking during the ramp, both tt samples of powerup_sequence stopped with "time step
+   too small" at 447.1 and 446.0 ns, near the end of the Va ramp, where no node moves (the node named, inside
+   the bench's clock buffer, is quiet too). A copy of the deck run to 470 ns stopped at
+   447.1 ns with trtol 1, at 446.9 ns with trtol 0.5 and at 421.1 ns with the default, and passed with
+   reltol 1e-5. The stop was not traced. The deck now runs at reltol 1e-5.
