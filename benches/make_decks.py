@@ -375,8 +375,8 @@ def ramp_deck():
     lines += _largest("rail_start_mv", [f"{rail}_start" for rail in rails])
 
     lines += ["", "* VAP through the ramp",
-              "* VAP floats up as Vmax comes up, while SLEEP cannot yet work the discharge device, so the rise is",
-              "* taken above VAP's level when the ramp starts.",
+              "* The header's gate lifts the floating VAP by up to 0.3 V as Vmax comes up, while SLEEP cannot yet",
+              "* work the discharge device, so the rise is taken above VAP's level when the ramp starts.",
               f"meas tran vap_start find v(VAP) at={first:g}n",
               f"meas tran vap_high max v(VAP) {window}",
               "let vap_rise_mv = (vap_high - vap_start) * 1e3",

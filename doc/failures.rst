@@ -430,8 +430,10 @@ Rails to Vmax as VAOK rises
       wider, and DRC failed LU.b (an nMOS more than 20 um from a substrate tie). The row of nMOS now gets a
       substrate tie wherever the next device would end more than 18 um from the last one.
 
-   With these, va_ramp gave rail rises of at most 0.22 mV, VAP rises of at most 16.0 mV (ss) and a peak Va
-   current of 6.3 to 12.8 uA over every corner and sample
+   VAP itself starts the ramp 83 to 287 mV up (ff to sf), lifted through the header's gate as Vmax comes up
+   while SLEEP, on Va, cannot yet work the discharge device. Its row also takes the rise above that level. With
+   these, va_ramp gave rail rises of at most 0.22 mV, VAP rises of at most 16.0 mV (ss, where VAP creeps up with
+   Va until SLEEP rises) and a peak Va current of 6.3 to 12.8 uA over every corner and sample
    (`signoff sim signoff/sram.toml va_ramp --corner tt,ss -j 2` and `--corner ff,sf,fs -j 2`).
 
 Power-up sequence deck stopped with the macro asleep
