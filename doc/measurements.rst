@@ -666,3 +666,50 @@ Per-run CPU time is now read from each run folder as follows.
   time and include a wait for a core. Every command bench (model, selftest, selftest_reset, selftest_flow) therefore
   prints its own user and system time, with that of every child it has waited for, as the figure cpu_s, which no
   row judges. ``signoff sim`` of selftest_flow printed cpu_s 97.7, against 98 s of CPU that make took.
+
+Whole-macro decks in CI
+-----------------------
+
+The whole-macro decks cost what their events cost: a clock edge that starts an access about 490 timepoints, a
+standby cycle about 360, a wake with its access about 840, and the start from .ic about 330, against one a
+nanosecond of quiet time. Each change below cuts events that no row judges, or the points that each event takes.
+Each was run with ``signoff sim`` on one corner beside the figures of the setting that it replaces, on a machine
+shared with other runs, so the times are wall times of single runs. A change is kept where the times stay within
+3% and no bit changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Change, bench and corner
+     - Before
+     - After
+     - Figures, before and after
+   * - Access run started awake with its near word stored by .ic (no setup write, no standby cycle), default
+       trtol
+     - ss, 0 C, Vmax 1.08 V, trtol=1: 4952 timepoints, 10.9 min
+     - 1828 timepoints, 4.4 min (4.3 min of user time)
+     - access 15.460 and 15.599 ns (+0.9%), write_release 3.759 and 3.818 ns (+1.6%), write_lead 3.118 and
+       3.209 ns (+2.9%), read_release 5.024 and 5.068 ns (+0.9%), 0 bits both
+   * - Pattern with one standby cycle before a read phase of each block instead of four, default trtol
+     - sf, Vmax 1.32 V, 0 C, trtol=1: stopped at 222.2 ns in CI; 14100 to 15400 timepoints at the other corners
+     - 7564 timepoints, about 16 min, with the one-step wake of that time
+     - 0 bits wrong
+   * - Assist-off pattern, the same two changes
+     - tt, trtol=1: 44.5 min in CI
+     - 6813 timepoints, about 17 min
+     - rail rise 28.63 and 28.1 mV, 0 bits both
+   * - Retention run with its checkerboard stored by .ic and no setup writes, trtol=1 kept
+     - ff, 70 C, Vmax 1.32 V: 14.0 CPU min in CI
+     - about 11 min on a shared machine
+     - 0.683 and 0.684 nA a bit, 0 bits both; the bitline drift falls from 1.77 to 0.211 mV because no write
+       swing is left on the bitlines when standby starts
+   * - Activity run started awake, average over the same six cycles
+     - tt: 20.1 CPU min in CI
+     - not run alone; measured in the sign-off run
+     - measured in the sign-off run
+
+The default trtol did not hold everywhere. With the one-step wake, the pattern at ss stopped at 220.6 ns, 15.6 ns
+after CEN fell for the first wake, and the assist-off pattern at tt with Va = Vmax = 1.08 V (a condition that no
+row runs) stopped at 1710.5 ns, 5 ns after CEN rose for a standby cycle, at the sleep edge. The pattern at sf with
+Va 0.6 V (no row runs it either) stopped at 596.8 ns. doc/failures.rst gives the stops and what each deck keeps.
