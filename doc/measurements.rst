@@ -712,4 +712,5 @@ shared with other runs, so the times are wall times of single runs. A change is 
 The default trtol did not hold everywhere. With the one-step wake, the pattern at ss stopped at 220.6 ns, 15.6 ns
 after CEN fell for the first wake, and the assist-off pattern at tt with Va = Vmax = 1.08 V (a condition that no
 row runs) stopped at 1710.5 ns, 5 ns after CEN rose for a standby cycle, at the sleep edge. The pattern at sf with
-Va 0.6 V (no row runs it either) stopped at 596.8 ns. doc/failures.rst gives the stops and what each deck keeps.
+Va 0.6 V (no row runs it either) stopped at 596.8 ns. Design failures (whole-macro runs stopped by the solver)
+gives the stops and what each deck keeps.

@@ -15,7 +15,7 @@ EDGE_NS = 0.1
 # The stops that remained came from Newton iterations that diverge to NaN on a long step across a violent event
 # (the one-step wake of the VAP header, VAOK's rise with the selectors' shifters set), because the PSP model has no
 # limiting. Those events are now gentle (a staged header, shifters held while VAOK is low), so every whole-macro
-# deck runs at the default truncation-error factor (doc/failures.rst, whole-macro runs stopped by the solver).
+# deck runs at the default truncation-error factor (Design failures, whole-macro runs stopped by the solver).
 OPTIONS = "option method=gear reltol=1e-4 klu rshunt=1e12"
 # The retention run keeps trtol=1. At the default it stopped at ff, 70 C at 113 ns, where its 10 ns cap let the
 # solver take a 2.3 ns step across the start of the sleep edge (the delay plate crossing the TIMEB inverter's
