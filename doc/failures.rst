@@ -442,4 +442,6 @@ Power-up sequence deck stopped with the macro asleep
    the bench's clock buffer, is quiet too). A copy of the deck run to 470 ns stopped at
    447.1 ns with trtol 1, at 446.9 ns with trtol 0.5 and at 421.1 ns with the default, and passed with
    reltol 1e-5. The stop was not traced. The deck now runs at reltol 1e-5, and both samples read 0 bits wrong
-   (VAOK at Va 466 and 478 mV, about 29 minutes a sample). It has not been run at a second step setting.
+   (VAOK at Va 466 and 478 mV, about 29 minutes a sample). A copy of sample 2 at reltol 1e-5 with the default
+   trtol stopped again, at 445.4 ns, so the deck is not yet robust to its step setting and the stop remains to
+   be traced.
