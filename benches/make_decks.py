@@ -269,7 +269,8 @@ def powerup_sequence_deck():
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     # Va at which the detector releases VAOK, printed beside the count: it moves with each mismatch sample.
     # With the whole macro asleep through the ramp, the deck stopped with "time step too small" between 421 and
-    # 447 ns, where no node moves, under trtol 1, 0.5 and the default. reltol 1e-5 passed.
+    # 447 ns, where no node moves, under trtol 1, 0.5 and the default. reltol 1e-5 passed with trtol 1 and
+    # stopped at 445 ns without it, so the stop is not understood yet.
     lines += [".control", STIFF_OPTIONS.replace("reltol=1e-4", "reltol=1e-5"),
               f"save v(CLK) v(VA) v(VMAX) v(XDUT.VAOK) {saved}",
               f"tran {STEP} {stop:g}n uic",
