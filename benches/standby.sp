@@ -13,7 +13,7 @@ vtbmax VMAX_TB 0 {vmax}
 * CEN falls, and must start its access. Wake again at 400 ns, BUSY rises at 440 ns, CEN rises at 442 ns while
 * BUSY is still high, and BUSY falls at 460 ns. The clock's buffer rises about 0.5 ns later than CEN's falls at ss,
 * so its source leads by that much.
-.param wake_published_ns=17
+.param wake_published_ns=19.5
 .csparam wake_published_ns={wake_published_ns}
 vclk CLK_IN 0 pwl(0 0 {(19.5+wake_published_ns)*1e-9} 0 {(19.6+wake_published_ns)*1e-9} {vdd} {(29.5+wake_published_ns)*1e-9} {vdd} {(29.6+wake_published_ns)*1e-9} 0)
 vcen CEN_IN 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 80n 0 80.1n {vdd} 400n {vdd} 400.1n 0 442n 0 442.1n {vdd})
@@ -136,6 +136,10 @@ let busy_started = busy_high gt va_half
 meas tran vap_at_awake find v(vap) when v(awake)=$&va_half rise=1
 let awake_gap_mv = (va_now - vap_at_awake) * 1e3
 
+* inrush from Va over the wake, up to the clock
+meas tran wake_peak max i(vmeas_va) from=$&t_wake_cen to=$&t_clock
+let wake_peak_ma = wake_peak * 1e3
+
 * sleep with BUSY low
 meas tran t_sleep_cen when v(cen)=$&va_half rise=1
 meas tran t_sleep_rise when v(sleep)=$&va_half rise=1
@@ -180,6 +184,7 @@ echo "wake_published_ns = $&wake_published_ns"
 echo "wake_slack_ns = $&wake_slack_ns"
 echo "clock_after_cen_ns = $&clock_after_cen_ns"
 echo "busy_started = $&busy_started"
+echo "wake_peak_ma = $&wake_peak_ma"
 echo "awake_gap_mv = $&awake_gap_mv"
 echo "sleep_idle_ns = $&sleep_idle_ns"
 echo "sleep_busy_ns = $&sleep_busy_ns"

@@ -46,15 +46,40 @@ XNSS SLEEP SLEEPB VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 as=0.272p ad=0.272p 
 * HEADER GATE
 XLS SLEEP VA VMAX HOFF HON VSS level_shifter
 XPGH HGATE HON VMAX VMAX sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ turns the header off within a few nanoseconds
+XPGF HGATE FULLH VMAX VMAX sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u $ holds the main header off until VAP is near Va, so its gate does not float up on VAP's edge
 XPGV HGATE VAOK VMAX VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the header off while Va comes up
 * Two off devices in the pull-down stack keep the Vmax leakage of this wide driver low.
-XNGH1 HGATE HON NG1 VSS sg13_lv_nmos w=6.00u l=0.13u ng=1 as=2.040p ad=2.040p ps=12.68u pd=12.68u $ pulls the header gate to 0 within 3 ns at ss
-XNGH2 NG1 HON NG2 VSS sg13_lv_nmos w=6.00u l=0.13u ng=1 as=2.040p ad=2.040p ps=12.68u pd=12.68u $ stacked with XNGH1
+XNGH1 HGATE HON NG1 VSS sg13_lv_nmos w=6.00u l=0.13u ng=1 as=2.040p ad=2.040p ps=12.68u pd=12.68u $ stacked with XNGA, so XNGA sets the edge
+XNGA NG1 FULLH NG2 VSS sg13_lv_nmos w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u $ narrow, so the main gate falls gently onto a domain that is nearly charged
 XNGV NG2 VAOK VSS VSS sg13_lv_nmos w=6.00u l=0.13u ng=1 as=2.040p ad=2.040p ps=12.68u pd=12.68u $ as XNGH1
 
+* NEAR VA
+* VAP past about half of Va lets the main header on. The trigger follows Va, so the main header never meets an
+* empty domain, at 1.08 V as at 0.7 V.
+XPNR NEARB VAP VA VA sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ trips near half of Va
+XNNR NEARB VAP VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ balances XPNR
+XPNF FULL NEARB VA VMAX sg13_lv_pmos w=1.00u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u $ drives the shifter input
+XNNF FULL NEARB VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=2.00u pd=2.00u $ clears FULL in standby
+XLF FULL VA VMAX FULLH FULLBH VSS level_shifter
+
+* WAKE HEADER GATE
+* XPWD is a diode that mirrors the sink current into XPHW, so at high Va and fast corners the inrush is set by
+* the sink and the width ratio. At ss and Va 0.7 V the diode leaves too little headroom to limit, so XPHW is
+* simply on. AWAKE cuts the diode and the sink then pulls XPHW fully on.
+XPWU WGATE HON VMAX VMAX sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u $ turns the wake header off with the main one
+XPWV WGATE VAOK VMAX VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds it off while Va comes up
+XPWA WDA AWAKE VA VMAX sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ cuts the diode once awake, small load on AWAKE
+XPWB WDB HOFF WDA VMAX sg13_lv_pmos w=4.00u l=0.13u ng=1 as=1.360p ad=1.360p ps=8.68u pd=8.68u $ cuts the diode in standby, wide so the mirror sees Va
+XPWD WGATE WGATE WDB VMAX sg13_lv_pmos w=10.00u l=0.13u ng=1 as=3.400p ad=3.400p ps=20.68u pd=20.68u $ a tenth of XPHW, same length and well
+XNWS WGATE HON WS1 VSS sg13_lv_nmos w=1.50u l=0.50u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u $ sets the sink current, which the width ratio scales into the inrush
+XNWF WS1 HON WS2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u $ minimum-length foot, because the long channel alone leaks from Vmax at ff 70 C
+XNWV WS2 VAOK VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u $ as XNGV
+
 * HEADER
-* n-well and gate at Vmax when off, so the header sits deep in reverse bias.
-XPH VAP HGATE VA VMAX sg13_lv_pmos w=160u l=0.13u ng=16 as=27.2p ad=27.2p ps=180u pd=180u $ 1.6 pF of VAP load within 5% of Va in about 5 ns at ss 0 C
+* n-well and gate at Vmax when off, so both headers sit deep in reverse bias. Together they are the 160 um of the
+* single header they replace, so the off leakage and the on resistance are unchanged.
+XPHW VAP WGATE VA VMAX sg13_lv_pmos w=96u l=0.13u ng=12 as=16.32p ad=16.32p ps=108u pd=108u $ charges VAP alone, wide enough for the wake at ss 0 C and Vmax 1.32 V
+XPH VAP HGATE VA VMAX sg13_lv_pmos w=64u l=0.13u ng=8 as=10.88p ad=10.88p ps=72u pd=72u $ the rest of the width for the access current
 
 * VAP DISCHARGE
 * VAP is emptied in standby. Left floating it decays over microseconds on the domain's own leakage, while the
