@@ -13,7 +13,7 @@ vtbmax VMAX_TB 0 {vmax}
 * CEN falls, and must start its access. Wake again at 400 ns, BUSY rises at 440 ns, CEN rises at 442 ns while
 * BUSY is still high, and BUSY falls at 460 ns. The clock's buffer rises about 0.5 ns later than CEN's falls at ss,
 * so its source leads by that much.
-.param wake_published_ns=19.5
+.param wake_published_ns=19.8
 .csparam wake_published_ns={wake_published_ns}
 vclk CLK_IN 0 pwl(0 0 {(19.5+wake_published_ns)*1e-9} 0 {(19.6+wake_published_ns)*1e-9} {vdd} {(29.5+wake_published_ns)*1e-9} {vdd} {(29.6+wake_published_ns)*1e-9} 0)
 vcen CEN_IN 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 80n 0 80.1n {vdd} 400n {vdd} 400.1n 0 442n 0 442.1n {vdd})

@@ -71,9 +71,9 @@ XPWV WGATE VAOK VMAX VMAX sg13_lv_pmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p 
 XPWA WDA AWAKE VA VMAX sg13_lv_pmos w=2.00u l=0.13u ng=1 as=0.680p ad=0.680p ps=4.68u pd=4.68u $ cuts the diode once awake, small load on AWAKE
 XPWB WDB HOFF WDA VMAX sg13_lv_pmos w=4.00u l=0.13u ng=1 as=1.360p ad=1.360p ps=8.68u pd=8.68u $ cuts the diode in standby, wide so the mirror sees Va
 XPWD WGATE WGATE WDB VMAX sg13_lv_pmos w=10.00u l=0.13u ng=1 as=3.400p ad=3.400p ps=20.68u pd=20.68u $ a tenth of XPHW, same length and well
-XNWS WGATE HON WS1 VSS sg13_lv_nmos w=1.50u l=0.50u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u $ sets the sink current, which the width ratio scales into the inrush
-XNWF WS1 HON WS2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u $ minimum-length foot, because the long channel alone leaks from Vmax at ff 70 C
-XNWV WS2 VAOK VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1 as=0.510p ad=0.510p ps=3.68u pd=3.68u $ as XNGV
+XNWS WGATE HON WS1 VSS sg13_lv_nmos w=1.10u l=0.50u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u $ sets the sink current, which the width ratio scales into the inrush
+XNWF WS1 HON WS2 VSS sg13_lv_nmos w=1.10u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u $ minimum-length foot, because the long channel alone leaks from Vmax at ff 70 C
+XNWV WS2 VAOK VSS VSS sg13_lv_nmos w=1.10u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u $ as XNGV
 
 * HEADER
 * n-well and gate at Vmax when off, so both headers sit deep in reverse bias. Together they are the 160 um of the

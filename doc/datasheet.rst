@@ -56,8 +56,9 @@ Read's end after the clock edge         20.98 ns    ss, 0 C, Vmax 1.32 V (wordli
 Cycle                                   100 ns      10 MHz; the read's end leaves 79 ns
 Input setup                             2 ns        design value; the benches present inputs 45 ns ahead
 Input hold                              1 ns        simulated for CEN at ss, 0 C and ff, 70 C
-CEN setup (wake from standby)           17 ns       the wake measures 15.94 ns at ss, and a clock 17 ns after
-                                                    CEN falls starts its access at ss, 0 C
+CEN setup (wake from standby)           19.8 ns     the wake measures 19.43 ns at ss, 0 C, Vmax 1.32 V
+                                                    (schematic), and a clock 19.8 ns after CEN falls starts
+                                                    its access at ss, 0 C, Vmax 1.08 and 1.32 V
 Write release, wordline to bitlines     2.49 ns     sf, Vmax 1.32 V (at least 0 ns)
 Write lead, bitline to wordline         1.92 ns     sf, Vmax 1.32 V (at least 0 ns)
 ======================================  ==========  ==========================================================
@@ -87,6 +88,18 @@ Macro, a bit                0.683
 ==========================  ==========
 
 The macro limit is 1 nA a bit. After 150 standby cycles every bit reads back correctly.
+
+The wake from standby draws a current peak from VA while the VAP domain charges. We take Va to have 100 pF of
+on-chip decoupling at the macro, which carries the wake for the first nanosecond before the supply answers, and we
+allow a droop of 3% of Va. That bounds the peak at 2.1 mA at Va 0.7 V and 3.2 mA at Va 1.08 V. Standby bench,
+schematic, between CEN falling and the first clock:
+
+===================================  ==========  ===========================
+Condition                            Peak, mA    Worst case
+===================================  ==========  ===========================
+Va 0.7 V, every corner               1.27        ff, 70 C, Vmax 1.32 V
+Va = Vmax = 1.08 V, sf and ff        3.24        ff, 0 C
+===================================  ==========  ===========================
 
 Margins
 -------

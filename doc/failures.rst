@@ -403,3 +403,43 @@ Self-test flow stopped in clock-tree synthesis
    buffers. The SDC gave the hold check the 0.25 ns uncertainty of the setup check and let every input change at
    the clock edge. With 0.05 ns of hold uncertainty and a 0.2 ns minimum input delay the flow inserted 5 hold
    buffers and routed clean.
+
+Wake inrush
+-----------
+
+The one-step 160 um header charged VAP in about 0.5 ns once its gate passed threshold, and the peak current from VA
+grew with Va and the corner. The standby bench now prints that peak (wake_peak_ma, CEN falling to the first clock).
+Figures below come from the standby deck cut to 75 ns, with the same measures, unless a row name is given, and the
+wake is at ss, 0 C.
+
+0. One-step header: wake 15.94 ns at Vmax 1.08 V and 18.82 ns at 1.32 V, where the clock 17 ns after CEN was not
+   taken. Peak 0.68 mA at ss, 1.10 at tt, 1.26 at sf, 0.94 at fs and 1.52 mA at ff (Va 0.7 V), and 5.22, 5.56,
+   6.58 and 6.74 mA at Va = Vmax = 1.08 V (sf 0 C, sf 70 C, ff 0 C, ff 70 C). At ss, Vmax 1.32 V the detector
+   raised AWAKE 6.2 ns after VAP was within 25 mV of Va, while its reference settled and VAP sagged under the
+   domain's own load.
+1. A 16 um wake header biased by a 2 um diode and a sink, with the main header held off until AWAKE: 0.82 and
+   1.03 mA at 1.08 V (sf and ff, 0 C), but 39.2 and 42.6 ns of wake. At Va 0.7 V the diode leaves the wake header
+   too little gate drive and VAP crept over its last 10%.
+2. 48 um with a 6 um diode and a 1.0/0.5 um sink: 0.95 and 1.16 mA at 1.08 V, 0.41 mA at ff, wake 29.1 ns at
+   1.32 V. The first trial of this step had the main header's level shifter outputs swapped and turned it on at
+   once (4.8 to 6.2 mA).
+3. 64 um with a 4 um diode and a 2.0/0.5 um sink: 2.50 and 2.94 mA at 1.08 V, 0.76 mA at ff, wake 22.6 ns. About
+   5 ns after VAP rose the domain's load pulled it from 0.68 to 0.62 V through the wake header alone, and the
+   detector started again. The main header must be on before that, not after AWAKE.
+4. The main header switched on once VAP passes about half of Va (an inverter on VA with VAP as input): wake 22.1 ns
+   with 64 um, 20.6 ns with 80 um, 19.5 ns with 96 um, and 2.7 to 2.9 mA at sf, 1.08 V. The inverter that drives
+   the diode's 20 um cut switch rose over 6 ns at ss, so the main header came late.
+5. Cut switch narrowed to 4 um and the diode 10 um beside 96 um, sink 1.5/0.5 um, diode cut at half of Va: wake
+   18.67 ns at 1.32 V, 3.64 and 3.91 mA at 1.08 V (sf 0 C, ff 70 C), 1.34 mA at ff. Cutting the diode at half of
+   Va let the wake header fully on. A main-gate pull-down of 1 um instead of 6 um changed neither figure.
+6. Diode cut by AWAKE instead: wake 19.06 ns at 1.32 V, 2.78 and 2.88 mA at 1.08 V, 1.33 mA at ff. This went
+   through the standby bench at every corner (``signoff sim signoff/sram.toml standby --corner tt,ss,ff,sf,fs -j 2``):
+   wake 17.46 and 19.27 ns at Vmax 1.08 and 1.32 V, clock taken at 19.5 ns, peak 0.38 to 1.29 mA at 0.7 V, and at
+   1.08 V 2.78, 2.50, 3.24 and 2.87 mA (sf 0 C, sf 70 C, ff 0 C, ff 70 C) against 3.2 mA. The same run at fs,
+   70 C, Va 1.08 V, which no row asks for, stopped with "time step too small" at the VA node at 465 ns, 5 ns
+   after BUSY falls in the second sleep.
+7. Sink narrowed to 1.1 um: 2.57 mA at ff, 0 C, 1.08 V and wake 19.43 ns at 1.32 V in the cut deck. The published
+   wake moves from 17 to 19.8 ns, because at Vmax 1.32 V the one-step header already needed 18.82 ns. On the
+   standby bench at every corner: wake 18.03 and 19.43 ns at Vmax 1.08 and 1.32 V with the clock taken at both,
+   peak 0.38 (ss), 0.75 (tt), 0.70 (sf), 0.75 (fs) and 1.27 mA (ff) at Va 0.7 V, sleep delay 11.97 ns at ff,
+   SLEEP 0.41 mV while BUSY holds it, header off current 1.59 nA at ff, 70 C.
