@@ -251,3 +251,57 @@ that figure.
        chain's end now follows the closed wordline
      - read_release on the access bench at every corner, 0 and 70 C; the read and write falls printed by the
        wldrv bench; the read's end, at most 20.98 ns after its clock edge (read_end_ns, doc/measurements.rst)
+
+Fourth review
+-------------
+
+The fourth review read the built specification as a designer would: the CI's own whole-macro decks were rerun with
+ngspice's accounting, and the wake and power-up waveforms of the sf pattern deck were examined. Findings 31 to 33
+and 36 concern operation below Va 0.7 V and are open with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The wake switched the 160 um VAP header in one step: 1.15 mA peak from Va at sf, 0 C, and the event at
+       which whole-macro runs stopped on the solver (the sf pattern at 222.2 ns with trtol=1)
+     - high
+     - The header is split. A 96 um wake header, whose gate a mirror from a sink sets, charges VAP first, and the
+       64 um rest joins once VAP passes half of Va. Whole-macro decks run at the default trtol where a run at each
+       of their conditions reached its end, and a deck that keeps another setting says why beside it
+     - wake_peak_current at every corner; wake_peak_current_vmax (pending); function_corners at every corner;
+       ``make robust`` reruns every whole-macro deck at sf and ss with every step halved (Measurements,
+       robustness record)
+   * - 29
+     - All four VMC and VWL rails rose to Vmax for about 10 ns as VAOK rose during the Va ramp, because the
+       selectors' shifters came up set under Vmax
+     - high
+     - A pMOS from Vmax, gated by VAOK, holds the shifter output that is high in standby, so each shifter keeps
+       the state that selects Va while VAOK is low and VAOK's rise changes no rail
+     - ramp_rail_excursion, 2 samples at every corner; powerup_sequence in both samples
+   * - 30
+     - A met row of the specification went to the pending list when one of its runs stopped, so function_corners
+       went unjudged at sf
+     - high
+     - A met row of the specification is never listed as pending; a stop on it is mended first
+     - function_corners, out of signoff/pending at every corner
+   * - 34
+     - Both wake rows were judged at Vmax 1.08 V only, while the header's n-well on Vmax makes it slowest at
+       1.32 V, and the peak current is largest where the header is strongest
+     - medium
+     - Both wake rows run at ss, 0 C with Vmax 1.08 and 1.32 V; the CEN setup is published at 19.8 ns
+     - wake_time and wake_clock_taken at both Vmax; wake_peak_current_vmax at Va = Vmax = 1.08 V, sf and ff, 0
+       and 70 C
+   * - 35
+     - The standby switch's own shifter was outside VAOK's hold, so VAOK's rise could switch the header on in one
+       step with CEN high
+     - medium
+     - The same VAOK hold on the standby switch's shifter, so the header stays off until the first wake
+     - ramp_vap_rise and ramp_va_peak_current on the va_ramp bench, 2 samples at every corner. The re-arm bench
+       holds the selectors but not the standby switch, so the re-arm rows watch the rails only
