@@ -98,7 +98,7 @@ schematic, between CEN falling and the first clock:
 Condition                            Peak, mA    Worst case
 ===================================  ==========  ===========================
 Va 0.7 V, every corner               1.27        ff, 70 C, Vmax 1.32 V
-Va = Vmax = 1.08 V, sf and ff        3.24        ff, 0 C
+Va = Vmax = 1.08 V, sf and ff        2.64        ff, 70 C
 ===================================  ==========  ===========================
 
 Margins

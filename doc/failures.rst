@@ -443,3 +443,5 @@ wake is at ss, 0 C.
    standby bench at every corner: wake 18.03 and 19.43 ns at Vmax 1.08 and 1.32 V with the clock taken at both,
    peak 0.38 (ss), 0.75 (tt), 0.70 (sf), 0.75 (fs) and 1.27 mA (ff) at Va 0.7 V, sleep delay 11.97 ns at ff,
    SLEEP 0.41 mV while BUSY holds it, header off current 1.59 nA at ff, 70 C.
+   At Va = Vmax = 1.08 V the peak is 2.15, 1.92, 2.57 and 2.64 mA (sf 0 C, sf 70 C, ff 0 C, ff 70 C) against
+   3.2 mA, so wake_peak_current_vmax is met.

@@ -32,7 +32,7 @@ the schematic at Va 0.7 V. A row's figure is its worst case over the corners and
 | wake_time to BUSY's reset at the flip-flops, ss, Vmax 1.08 and 1.32 V | at most 20 ns | 19.43 ns at Vmax 1.32 V, 18.03 ns at 1.08 V (schematic, published CEN setup 19.8 ns) | met |
 | wake_clock_taken, clock 19.8 ns after CEN, ss, Vmax 1.08 and 1.32 V | BUSY rises | BUSY rose at both | met |
 | wake_peak_current, Va 0.7 V, every corner | at most 2.1 mA | 1.27 mA at ff (schematic) | met |
-| wake_peak_current_vmax, Va = Vmax = 1.08 V, sf and ff, 0 and 70 C | at most 3.2 mA | 3.24 mA at ff, 0 C (schematic) | **missed**, pending |
+| wake_peak_current_vmax, Va = Vmax = 1.08 V, sf and ff, 0 and 70 C | at most 3.2 mA | 2.64 mA at ff, 70 C (schematic) | met |
 | va_detect_rearm and va_detect_rearm_hold, 10 samples a corner | 100 mV, 30 mV | VAOK 0.0044 mV after Va falls, rails 0.015 mV above Va on the second ramp; release Va 0 to 0.30 V | met |
 | assist_off_rails and assist_off_function, tt | 30 mV, 0 bits | 28.63 mV, 0 bits (extracted) | met |
 | assist_off_power_on, 2 samples a corner | AOR low | AOR low in all 10 runs | met |
