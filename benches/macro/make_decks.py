@@ -30,6 +30,9 @@ STEP_SCALE = 1.0
 RETENTION_MAX_STEP = "10n"
 # Va stays at 0 V, so nothing switches in the slow Vmax ramp but the shifters, which VAOK now holds. A 20 ns step
 # cap against the former 5 ns halves the timepoints (doc/measurements.rst, CI cost); a 50 ns cap lost the figure.
+# The deck keeps trtol=1: at the default, ss samples 4 and 5 stopped at 925 ns, with Vmax near 0.5 V, as the
+# VAOK holds and the shifters' loads begin to conduct.
+POWERUP_OPTIONS = OPTIONS + " trtol=1"
 POWERUP_STEP = "20n"
 # The 1 MHz confirmations idle most of each cycle, so their steps are capped at 2 ns rather than 1 ns.
 CONFIRM_STEP = "2n"
@@ -250,7 +253,7 @@ def powerup_deck():
     lines += ["* SUPPLIES", f"VVMAX VMAX 0 pwl(0 0 {ramp_ns:g}n {{vmax}})",
               "VVA VA 0 0", "VTB VA_TB 0 0", ""]
     lines += stimulus_and_macro(operations)
-    lines += [".control", OPTIONS, "save i(VVMAX) v(XDUT.VAOK)",
+    lines += [".control", POWERUP_OPTIONS, "save i(VVMAX) v(XDUT.VAOK)",
               f"tran {step('5n')} {stop:g}n 0 {step(POWERUP_STEP)} uic",
               f"meas tran vmax_avg avg i(VVMAX) from={stop - 200:g}n to={stop:g}n",
               f"meas tran vaok find v(XDUT.VAOK) at={stop:g}n",
