@@ -126,6 +126,11 @@ Whole-macro runs stopped by the solver
        decks are capped at 1 ns. A run of the same deck to 115 ns, whose steps fell differently, passed the edge.
        The retention deck keeps trtol=1 and met every retention row (0.684 nA a bit, 0 bits wrong, 0.211 mV of
        drift, 11 minutes on a shared machine).
+   19. In the first clean-clone CI run with the default trtol, every pattern run reached its end (6905 to 7717
+       timepoints, against 14100 to 15400 with trtol=1), but two of the 50 power-up samples (ss, samples 4 and 5)
+       stopped at 925 ns, with Vmax near 0.5 V and Va at 0 V, as the shifters' loads and the new VAOK holds begin
+       to conduct. The power-up deck keeps trtol=1, with which the ten ss samples all reached their end
+       (startup_vmax_current 0.032 to 0.041 uA).
 
 Supply current above its limit
    The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut
