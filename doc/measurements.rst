@@ -714,3 +714,28 @@ after CEN fell for the first wake, and the assist-off pattern at tt with Va = Vm
 row runs) stopped at 1710.5 ns, 5 ns after CEN rose for a standby cycle, at the sleep edge. The pattern at sf with
 Va 0.6 V (no row runs it either) stopped at 596.8 ns. Design failures (whole-macro runs stopped by the solver)
 gives the stops and what each deck keeps.
+
+Robustness record
+-----------------
+
+Which solver setting gets a whole-macro deck through a violent event is chance (Design failures, whole-macro runs
+stopped by the solver), so a deck is taken as robust only once it has reached its end at two step settings. The
+first setting is the sign-off's own. ``make robust`` writes every whole-macro deck again with every step and step
+cap halved (``python3 -m benches.macro.make_decks build/robust/macro 0.5``) and runs the pattern, assist-off
+pattern, access, activity, retention, power-up and power-up sequence benches on those decks at sf and ss. It is
+outside CI.
+
+Accepted timepoints of the sign-off setting, read from each run's log in the clean-clone CI run that the README
+names (the rejected points and the Newton iterations are not printed by the CI decks):
+
+=================  ==================================  =====================================================
+Deck               Setting                             Accepted timepoints
+=================  ==================================  =====================================================
+pattern            default trtol, 1 ns cap             6905 to 7717 over its six runs
+pattern_ao         default trtol, 1 ns cap             6962 (tt), 8274 (sf, Va = Vmax = 1.08 V)
+access             default trtol, 1 ns cap             1772 to 1972 over its twelve runs
+activity           default trtol, 1 ns cap             3310
+retention          trtol=1, 10 ns cap                  3719
+=================  ==================================  =====================================================
+
+The second setting, ``make robust``, has not been run yet, so the record is not complete.
