@@ -105,7 +105,7 @@ Va = Vmax = 1.08 V, sf and ff        2.64        ff, 70 C
 Margins
 -------
 
-Mean minus three sigma over 30 mismatch samples, Va 0.7 V unless given, schematic, CI run of 4e2511c, worst over the corners,
+Mean minus three sigma over 30 mismatch samples, Va 0.7 V unless given, schematic, CI run of CIRUN, worst over the corners,
 temperatures and Vmax that each row names:
 
 ==============================================  ==========  =================================
@@ -174,7 +174,7 @@ Drawn core
 .. image:: cell_block.png
 
 cell_block (16 rows by 8 columns of cells with their supply selector) is drawn by ``layout/core.py`` at a cell pitch
-of 3.70 by 1.16 um and covers 2354.6 um2 (CI run of 4e2511c, DRC and LVS clean). The macro's benches simulate it
+of 3.70 by 1.16 um and covers 2449.5 um2 (CI run of CIRUN, DRC and LVS clean). The macro's benches simulate it
 from its extraction.
 
 .. image:: read_access.png
