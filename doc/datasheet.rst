@@ -9,8 +9,8 @@ pin runs the array conventionally at Va, which lets a tester screen weak cells a
 self-test.
 
 Each figure below says whether it comes from the schematic, from the whole macro with its drawn core extracted
-("extracted"), or from the fail-bit model, and names the run that made it. "CI run of CIRUN" is the clean-clone
-``.ci/run`` of that commit on 2026-12-25 (started CISTART UTC), whose circuits are those of this release. A figure
+("extracted"), or from the fail-bit model, and names the run that made it. "CI run of e769e25" is the clean-clone
+``.ci/run`` of that commit on 2026-12-25 (started 08:03 UTC), whose circuits are those of this release. A figure
 that names an earlier run comes from a circuit that has not changed since.
 
 Pins
@@ -46,7 +46,7 @@ Clock           up to 10 MHz    at Va 0.7 V
 Timing
 ------
 
-Va 0.7 V, extracted, CI run of CIRUN, at the worst corner that its row names.
+Va 0.7 V, extracted, CI run of e769e25, at the worst corner that its row names.
 
 ======================================  ==========  ==========================================================
 Parameter                               Value       Condition
@@ -68,11 +68,11 @@ Supply current and retention
 ----------------------------
 
 With reads and writes alternating at 10 MHz, tt, Va 0.7 V, Vmax 1.2 V, the macro draws 13.91 uA from both rails
-(extracted, CI run of CIRUN, limit 15 uA).
+(extracted, CI run of e769e25, limit 15 uA).
 
 In standby (CEN high) the control, the row decoder, the sense amplifiers and the write drivers' data inverters
 lose their rail VAP, and the bitlines float. Retention at ff, 70 C, Va 0.7 V, Vmax 1.32 V, with a checkerboard in
-every row of both blocks, extracted, CI run of CIRUN:
+every row of both blocks, extracted, CI run of e769e25:
 
 ==========================  ==========
 Group                       nA
@@ -105,7 +105,7 @@ Va = Vmax = 1.08 V, sf and ff        2.64        ff, 70 C
 Margins
 -------
 
-Mean minus three sigma over 30 mismatch samples, Va 0.7 V unless given, schematic, CI run of CIRUN, worst over the corners,
+Mean minus three sigma over 30 mismatch samples, Va 0.7 V unless given, schematic, CI run of e769e25, worst over the corners,
 temperatures and Vmax that each row names:
 
 ==============================================  ==========  =================================
@@ -126,7 +126,7 @@ bit's fail probability as one minus the product of Phi(mu/sigma) over the three 
 times that, and the cells' minimum Va is where it equals one. A mode's minimum Va is the larger of that and its
 periphery limit, the lowest Va at which the wordline driver fed by its selector, with the control at the same Va,
 raises a write wordline to 90% of its level within half of WLEN's high time (and, assisted, VMC settles before
-WLEN). Figures of the model bench in the CI run of CIRUN (two mismatch samples, the one with the smaller gap
+WLEN). Figures of the model bench in the CI run of e769e25 (two mismatch samples, the one with the smaller gap
 given):
 
 =============================  ============  ============
@@ -174,7 +174,7 @@ Drawn core
 .. image:: cell_block.png
 
 cell_block (16 rows by 8 columns of cells with their supply selector) is drawn by ``layout/core.py`` at a cell pitch
-of 3.70 by 1.16 um and covers 2449.5 um2 (CI run of CIRUN, DRC and LVS clean). The macro's benches simulate it
+of 3.70 by 1.16 um and covers 2449.5 um2 (CI run of e769e25, DRC and LVS clean). The macro's benches simulate it
 from its extraction.
 
 .. image:: read_access.png

@@ -9,8 +9,8 @@ tester can screen weak cells at stepped Va.
 
 ## Results
 
-The figures below were printed by one run of `.ci/run` on a clean clone of commit CIRUN with an empty HOME, on
-2026-12-25 (started CISTART UTC). That run ended `SIGNOFF OPEN sram` (every failed row is in `signoff/pending`) and
+The figures below were printed by one run of `.ci/run` on a clean clone of commit e769e25 with an empty HOME, on
+2026-12-25 (started 08:03 UTC). That run ended `SIGNOFF OPEN sram` (every failed row is in `signoff/pending`) and
 `SIGNOFF PASS cell_block`, and every figure in the table is that run's (read from its report.json).
 "Extracted" means that the whole-macro bench simulated cell_block from its Magic extraction. Other figures come from
 the schematic at Va 0.7 V. A row's figure is its worst case over the corners and samples that it names.
@@ -25,7 +25,7 @@ the schematic at Va 0.7 V. A row's figure is its worst case over the corners and
 | write_margin, mean − 3 sigma | at least 100 mV | 322.8 mV (ss, 0 C, Vmax 1.08 V) | met |
 | retention_leakage, checkerboard in every row, ff, 70 C | at most 1 nA a bit | 0.689 nA a bit (extracted, 0 bits wrong after the wake) | met |
 | supply_current, 10 MHz, tt | at most 15 uA | 13.91 uA (extracted) | met |
-| startup_vmax_current, 10 samples a corner | at most 1 uA | STARTUP | met |
+| startup_vmax_current, 10 samples a corner | at most 1 uA | 0.193 uA at tt | met |
 | powerup_sequence, 2 samples, tt | 0 bits | 0 bits in both samples (extracted) | met |
 | ramp_rail_excursion, 2 samples a corner | at most 30 mV | 0.18 mV at ff (rise above the higher of Va and the rail's level at the ramp's start) | met |
 | ramp_vap_rise and ramp_va_peak_current, 2 samples a corner | 30 mV, 50 uA | 16.5 mV and 13.8 uA, both at ss | met |
@@ -58,11 +58,46 @@ split went from 380.8 to 280.7 mV, sample 2's from 283.3 to 483.5 mV), while SAE
 
 ### CI cost
 
-CICOST
+The whole `.ci/run` of e769e25 took 50.6 minutes of wall time and 394 CPU minutes (23477 s user, 148 s system, by
+/usr/bin/time) on 8 cores, with the sign-off's spec check at 49.8 minutes; two other simulations shared the machine in its last six
+minutes. That
+is over the 240 CPU-minute bound that a 2-core machine needs within CI's 120 minutes, over the 200-minute aim and
+over 45 minutes on 8 cores. The longest simulation was one power-up sequence sample at 17.6 minutes, under the
+25-minute bound. The table gives each bench's CPU time (`python3 -m benches.runtimes build/signoff/sram`, which
+times a deck from the creation of its log to its last write and takes a command bench's own printed cpu_s). The
+remaining cost is mostly the whole macro: the six pattern runs, the twelve access runs, the two power-up sequence
+samples at reltol 1e-5 and the two assist-off pattern runs take 210 of the 392 minutes.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-CITABLE
+| pattern | 6 | 92.6 | 16.45 |
+| access | 12 | 50.3 | 4.58 |
+| sensemargin | 120 | 43.3 | 0.48 |
+| powerup_sequence | 2 | 34.8 | 17.57 |
+| pattern_ao | 2 | 32.0 | 16.83 |
+| model | 2 | 30.6 | 15.51 |
+| standby | 11 | 25.0 | 2.49 |
+| powerup | 50 | 23.3 | 0.78 |
+| va_ramp | 10 | 14.9 | 1.71 |
+| addressing | 1 | 12.5 | 12.47 |
+| saoffset | 150 | 8.8 | 0.07 |
+| activity | 1 | 7.2 | 7.15 |
+| retention | 1 | 6.0 | 6.03 |
+| vadet | 65 | 3.1 | 0.06 |
+| wm | 630 | 1.9 | 0.00 |
+| selftest_flow | 1 | 1.5 | 1.48 |
+| columnwrite | 4 | 1.2 | 0.36 |
+| rnm | 300 | 1.1 | 0.00 |
+| latch | 5 | 0.9 | 0.19 |
+| wldrv | 10 | 0.6 | 0.07 |
+| iread | 60 | 0.2 | 0.01 |
+| sel | 5 | 0.1 | 0.03 |
+| sa | 5 | 0.1 | 0.03 |
+| ls | 10 | 0.0 | 0.00 |
+| wdrv | 5 | 0.0 | 0.01 |
+| selftest | 2 | 0.0 | 0.01 |
+| pch | 5 | 0.0 | 0.00 |
+| selftest_reset | 1 | 0.0 | 0.00 |
 
 The cost came down from 745 CPU minutes and 107 minutes of wall time (the run of 70c2fb6) by these changes, each
 measured in `doc/measurements.rst` (whole-macro decks in CI, and block and command benches in CI):
@@ -75,8 +110,7 @@ measured in `doc/measurements.rst` (whole-macro decks in CI, and block and comma
 - the model's two modes run one after the other, the sense margin ends at 27 ns and the offset search takes ten
   steps.
 The retention, power-up and power-up sequence decks keep trtol=1 (the power-up sequence also reltol 1e-5), each
-with the stop that the default met written beside it. The 240 CPU-minute bound, the 200-minute aim and the
-25-minute bound per simulation are discussed above. Every row, corner, sample and fault was kept.
+with the stop that the default met written beside it. Every row, corner, sample and fault was kept.
 
 The fail-bit model, the March C- self-test with its bench, reset test and stock flow, the logic fault and the
 datasheet are built. The circuit fault that moves the gap waits for level shifters that keep pace at low Va.
