@@ -704,10 +704,15 @@ shared with other runs, so the times are wall times of single runs. A change is 
      - about 11 min on a shared machine
      - 0.683 and 0.684 nA a bit, 0 bits both; the bitline drift falls from 1.77 to 0.211 mV because no write
        swing is left on the bitlines when standby starts
-   * - Activity run started awake, average over the same six cycles
-     - tt: 20.1 CPU min in CI
-     - not run alone; measured in the sign-off run
-     - measured in the sign-off run
+   * - Activity run started awake, average over the same six cycles, default trtol
+     - tt, trtol=1: 20.1 CPU min in the CI run of 70c2fb6
+     - 3310 timepoints, 7.2 CPU min in the CI run of e769e25
+     - supply current 13.90 and 13.91 uA
+
+In the clean-clone CI run of e769e25, with the staged wake and every change above, the pattern took 92.6 CPU
+minutes over its six runs (191 in the run of 70c2fb6), the access deck 50.3 over twelve (181 over fourteen, with
+the WE fault's reruns), the assist-off pattern 32.0 over two (86) and retention 6.0 (14.0), and no whole-macro run
+stopped.
 
 The default trtol did not hold everywhere. With the one-step wake, the pattern at ss stopped at 220.6 ns, 15.6 ns
 after CEN fell for the first wake, and the assist-off pattern at tt with Va = Vmax = 1.08 V (a condition that no
