@@ -743,4 +743,25 @@ activity           default trtol, 1 ns cap             3310
 retention          trtol=1, 10 ns cap                  3719
 =================  ==================================  =====================================================
 
-The second setting, ``make robust``, has not been run yet, so the record is not complete.
+The second setting was run in part, by hand with the decks that ``make robust`` writes (``signoff sim`` with
+``-D macro=build/robust/macro``, 25 Dec, 08:53 to 09:30 UTC, the first six minutes beside the CI run and the rest
+on a machine shared by up to eight runs). Every run below reached its end, and every row it holds was met:
+
+==================================  ==========================  ==========================  ==========================
+Deck and condition                  Sign-off setting, points    Half step, points           Figures at half step
+==================================  ==========================  ==========================  ==========================
+pattern, sf, Vmax 1.32 V, 0 C       7717                        9214                        0 bits
+pattern, ss, Vmax 1.08 V, 0 C       7223                        8407                        0 bits
+access, sf, three conditions        1819 to 1972                2217 to 2349                0 bits, write_release 2.521 ns
+access, ss, three conditions        1776 to 1882                2117 to 2202                0 bits, access 15.595 ns
+activity, sf and ss                 not run in CI               4133 and 3948               13.85 and 13.55 uA
+retention, sf and ss, 70 C          not run in CI               5333 and 5365               0 bits, 0.094 nA a bit
+pattern_ao, sf, Va 0.7 V            not run in CI               8660                        0 bits, rails 27.47 mV
+pattern_ao, sf, Va = Vmax = 1.08 V  8274                        10117                       0 bits
+==================================  ==========================  ==========================  ==========================
+
+The half-step runs took 19.4 minutes of wall time for each pattern run, 31 CPU minutes for the six access runs
+and 38 CPU minutes for the activity and retention runs. The access figures moved by under 0.3% against the
+sign-off setting (access 15.586 and 15.595 ns at ss, 0 C; write_release 2.521 ns at sf both).
+The assist-off pattern was run at sf only, and the power-up and power-up sequence decks have not been run at the
+second setting, so the record is not complete.
