@@ -181,4 +181,5 @@ and fails if they differ from the committed ones.
 - `doc/design_review.rst`: the review findings and what covers each.
 - `doc/measurements.rst`: the first device, cell and macro measurements.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
+- `doc/records/`: the three recorded attempts of each row listed as out of reach.
 - `doc/cell_block.png`: the drawn core, written by `layout/plot.py`.
