@@ -1,4 +1,4 @@
-"""Writes the whole-macro testbench decks from the sequences in benches/patterns.py."""
+"""Writes the whole-macro testbench decks from the sequences in benches/macro/patterns.py."""
 
 import pathlib
 import sys
@@ -16,11 +16,19 @@ EDGE_NS = 0.1
 # (the one-step wake of the VAP header, VAOK's rise with the selectors' shifters set), because the PSP model has no
 # limiting. Those events are now gentle (a staged header, shifters held while VAOK is low), so every whole-macro
 # deck runs at the default truncation-error factor (Design failures, whole-macro runs stopped by the solver).
-OPTIONS = "option method=gear reltol=1e-4 klu rshunt=1e12"
+def options(reltol="1e-4", trtol=None):
+    """The solver line; a deck that sets its own reltol or trtol says why beside it."""
+    line = f"option method=gear reltol={reltol} klu rshunt=1e12"
+    return line if trtol is None else f"{line} trtol={trtol}"
+
+
+OPTIONS = options()
+
+
 # The retention run keeps trtol=1. At the default it stopped at ff, 70 C at 113 ns, where its 10 ns cap let the
 # solver take a 2.3 ns step across the start of the sleep edge (the delay plate crossing the TIMEB inverter's
 # threshold, which sets off SLEEP, the header's shifter and the clamps at once).
-RETENTION_OPTIONS = OPTIONS + " trtol=1"
+RETENTION_OPTIONS = options(trtol=1)
 STEP = "1n"
 # The robustness record reruns every deck with all steps and caps scaled by this factor (make robust).
 STEP_SCALE = 1.0
@@ -32,7 +40,7 @@ RETENTION_MAX_STEP = "10n"
 # cap against the former 5 ns halves the timepoints (doc/measurements.rst, CI cost); a 50 ns cap lost the figure.
 # The deck keeps trtol=1: at the default, ss samples 4 and 5 stopped at 925 ns, with Vmax near 0.5 V, as the
 # VAOK holds and the shifters' loads begin to conduct.
-POWERUP_OPTIONS = OPTIONS + " trtol=1"
+POWERUP_OPTIONS = options(trtol=1)
 POWERUP_STEP = "20n"
 # The 1 MHz confirmations idle most of each cycle, so their steps are capped at 2 ns rather than 1 ns.
 CONFIRM_STEP = "2n"
@@ -282,7 +290,7 @@ def powerup_sequence_deck():
     # With the whole macro asleep through the ramp, the deck stopped with "time step too small" between 421 and
     # 447 ns, where no node moves, under trtol 1, 0.5 and the default. reltol 1e-5 passed with trtol 1 and
     # stopped at 445 ns without it, so the stop is not understood yet.
-    lines += [".control", OPTIONS.replace("reltol=1e-4", "reltol=1e-5") + " trtol=1",
+    lines += [".control", options(reltol="1e-5", trtol=1),
               f"save v(CLK) v(VA) v(VMAX) v(XDUT.VAOK) {saved}",
               f"tran {step(STEP)} {stop:g}n uic",
               "let vaok_half = v(VMAX)[length(v(VMAX)) - 1] / 2",
@@ -375,7 +383,7 @@ def ramp_deck():
                      + enables + wordlines)
     window = f"from={first:g}n to={RAMP_WINDOW_END_NS:g}n"
     # This deck has no array and keeps trtol=1, with which its rows were measured.
-    lines += ["", ".control", OPTIONS + " trtol=1", f"save {saved} i(VVA)",
+    lines += ["", ".control", options(trtol=1), f"save {saved} i(VVA)",
               f"tran 0.1n {RAMP_STOP_NS:g}n 0 {RAMP_MAX_STEP} uic",
               "", "* rails above Va",
               "* With Va at 0 V the off Vmax headers leave each rail some tens of mV up, which no device can pull",
