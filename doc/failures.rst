@@ -352,6 +352,14 @@ Sense amplifier offset at ff
    With 0.4 um reset devices the offset sigma was 14.9 mV at ff, because the reset pMOS are still on as the tail
    starts and their mismatch adds in. Wider resets (1.2 um) and 2.0 um latch nMOS brought it to 8.3 mV.
 
+Sense split moved with the mismatch draws
+   sense_split (mean minus three sigma of 30 samples at ss, 0 C, Vmax 1.08 V, at least 60 mV) read 109.8 mV and
+   then 50.9 mV in the clean-clone CI runs of 2dd8386 and e769e25. The VAOK hold devices added to each supply
+   selector come before the column in the deck, so every later mismatch draw moved to another device: sample 1's
+   split went from 380.8 to 280.7 mV and sample 2's from 283.3 to 483.5 mV, while SAE stayed at 10.35 to 10.46 ns
+   and every sample read correctly. So the margin at 30 samples depends on the draw. Not mended yet: SAE's timing
+   or the cell's read current must grow, and the row is listed in signoff/pending.
+
 Retention leakage
 -----------------
 
