@@ -39,7 +39,7 @@ XB_D7 D7 S_LOW VA_TB 0 sg13g2_buf_2
 * block register starts reset. The release comes early because BUSY's reset takes about 3 ns to clear at
 * ss, 0 C, and must clear before the clock.
 * The assist-off register's output is held low.
-XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 AOR
+XCTL CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 AOR RDYB0 RDYB1
 + OUT S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7
 + M0 M1 M2 M3 M4 M5 M6 M7 LAT RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHC0 PCHC1 RD0 RD1 WR0 WR1
 + WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 BUSY AWAKE VA 0 control
@@ -48,6 +48,7 @@ XPG1 PCHC1 0 PCHB1 VA 0 precharge_gate
 VAWAKE AWAKE_SRC 0 pwl(0 0 0.5n 0 0.6n {vdd})
 XB_AWAKE AWAKE AWAKE_SRC VA_TB 0 sg13g2_buf_2
 RAOR AOR 0 1k
+RRDYB1 RDYB1 0 1k $ block 1 is left out and never read
 XDEC RA0 RA1 RA2 RA3 DEC_EN GWL0 GWL1 GWL2 GWL3 GWL4 GWL5 GWL6 GWL7 GWL8 GWL9 GWL10 GWL11 GWL12 GWL13
 + GWL14 GWL15 VA 0 row_decoder
 RS0_1 S0_1 0 1k
@@ -98,7 +99,7 @@ CGWL14 GWL14 0 12.32f
 CGWL15 GWL15 0 15.3f $ wire and the block 1 driver input
 
 * BLOCK 0 SUPPLIES
-XSEL RD0 WR0 VAOK VA VMAX VMC VWL 0 supply_selector
+XSEL RD0 WR0 VAOK VA VMAX VMC VWL RDYB0 0 supply_selector
 CVMC VMC 0 101f $ mesh wire 45.12 fF and the supply junctions of the seven other columns, 112 cells at 0.5 fF
 CVWL VWL 0 37f $ wire 7.12 fF and 15 other wordline-driver supplies
 

@@ -16,10 +16,10 @@ xblow VAOK_LOW 0 VMAX_TB 0 sg13g2_buf_2
 
 * SELECTORS
 * x2 sees the same requests with VAOK held low and must keep both supplies on Va.
-x1 RD WR VAOK VA_X1 VMAX_X1 VMC VWL 0 supply_selector
+x1 RD WR VAOK VA_X1 VMAX_X1 VMC VWL RDYB 0 supply_selector
 vmeas_va VA VA_X1 0
 vmeas_vmax VMAX VMAX_X1 0
-x2 RD WR VAOK_LOW VA VMAX VMC_HOLD VWL_HOLD 0 supply_selector
+x2 RD WR VAOK_LOW VA VMAX VMC_HOLD VWL_HOLD RDYB_HOLD 0 supply_selector
 
 * SUPPLY LOADS
 * 128 cells at about 0.5 fF each and 60 fF of mesh on VMC, 16 wordline drivers on VWL.

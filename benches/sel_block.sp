@@ -15,7 +15,7 @@ xbok VAOK VMAX_TB VMAX_TB 0 sg13g2_buf_2
 * BLOCK
 * Every bitline sits on one precharged node and every local wordline on one driver held low,
 * so the array's own cells and mesh are the whole VMC load.
-x1 BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL RD WR VAOK VA VMAX VWL VMC 0 cell_block
+x1 BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP BLP LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL LWL RD WR VAOK VA VMAX VWL VMC RDYB 0 cell_block
 
 * LOADS
 * 16 precharge pMOS at about 5 kohm each, 16 wordline drivers pulling down at about 3 kohm each.

@@ -48,7 +48,7 @@ c_sleep_pinned SLEEP_PINNED 0 40f
 
 * CONTROL ON VAP
 * Its own BUSY output is left on a spare net, and the switch sees the bench BUSY.
-xctl CLK CEN ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO
+xctl CLK CEN ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO ZERO
 + S0_0 S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7
 + M0 M1 M2 M3 M4 M5 M6 M7 LAT RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1
 + WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 BUSY_CTL AWAKE VAP 0 control

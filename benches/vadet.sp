@@ -16,8 +16,8 @@ vmeas_vmax VMAX VMAX_DET 0
 * Both block selectors, their requests from dead Va logic until Va is up.
 xbr RD 0 VA_TB 0 sg13g2_buf_2
 xbw WR 0 VA_TB 0 sg13g2_buf_2
-xs0 RD WR VAOK VA VMAX VMC0 VWL0 0 supply_selector
-xs1 RD WR VAOK VA VMAX VMC1 VWL1 0 supply_selector
+xs0 RD WR VAOK VA VMAX VMC0 VWL0 RDYB0 0 supply_selector
+xs1 RD WR VAOK VA VMAX VMC1 VWL1 RDYB1 0 supply_selector
 c_vmc0 VMC0 0 124f
 c_vwl0 VWL0 0 40f
 c_vmc1 VMC1 0 124f

@@ -12,7 +12,7 @@ vrd RD_IN 0 pwl(0 0 1n 0 1.1n {vdd} 14n {vdd} 14.1n 0)
 vwr WR_IN 0 pwl(0 0 16n 0 16.1n {vdd} 29n {vdd} 29.1n 0)
 xbr RD RD_IN VA_TB 0 sg13g2_buf_2
 xbwr WR WR_IN VA_TB 0 sg13g2_buf_2
-xsel RD WR VAOK VA VMAX VMC VWL 0 supply_selector
+xsel RD WR VAOK VA VMAX VMC VWL RDYB 0 supply_selector
 c_vmc VMC 0 109.1f
 c_vwl VWL 0 7.12f
 

@@ -1,4 +1,4 @@
-.subckt control CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 AOR
+.subckt control CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 AOR RDYB0 RDYB1
 + S0_0 S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7
 + M0 M1 M2 M3 M4 M5 M6 M7 LAT RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHB0 PCHB1 RD0 RD1 WR0 WR1
 + WE0 WE1 SAE0 SAE1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 BUSY AWAKE VAP VSS
@@ -56,11 +56,15 @@ XIA4R SEL0 A4R VAP VSS sg13g2_inv_2
 XBBZ BUSYD BUSY VAP VSS sg13g2_buf_4
 
 * TIMING CHAIN
-* BUSY to TAP1 covers the selector settling, TAP1 to TAP2 the split of the -3 sigma cell or the write
-* pulse, TAP2 to TAP2Q the sense decision, and TAP2Q to TAP3 the slowest local wordline fall.
+* BUSY to TAP1 covers the decode and the wordline supply's settling. A read also waits for its own selector's
+* RDYB, which falls just before VMC is within 30 mV of Vmax, so that the wordline rises on a settled VMC. GO to
+* TAP2 covers the split of the -3 sigma cell or the write pulse, TAP2 to TAP2Q the sense decision, and TAP2Q to
+* TAP3 the slowest local wordline fall.
 XT1 TAP1 BUSY VAP VSS sg13g2_dlygate4sd1_1
-XT2 N2 TAP1 VAP VSS sg13g2_dlygate4sd3_1
-XT3 TAP2 N2 VAP VSS sg13g2_dlygate4sd1_1
+XIT1 TAP1B TAP1 VAP VSS sg13g2_inv_1
+XGO GO RD0 RDYB0 RD1 RDYB1 TAP1B VAP VSS sg13g2_a221oi_1 $ TAP1 and neither block waiting, in one stage
+XT2 N2 GO VAP VSS sg13g2_dlygate4sd3_1
+XT3 TAP2 N2 VAP VSS sg13g2_dlygate4sd3_1
 XT4 TAP2Q TAP2 VAP VSS sg13g2_dlygate4sd1_1
 XT5 TAP3 TAP2Q VAP VSS sg13g2_dlygate4sd3_1
 XIDN DONEB TAP3 VAP VSS sg13g2_inv_1
@@ -70,12 +74,15 @@ XID2 TAP2B TAP2 VAP VSS sg13g2_inv_1
 
 * BLOCK CONTROLS
 XEN DEC_EN BUSYD VAP VSS sg13g2_buf_2
-XWL0 WLN0 TAP1 TAP2B SEL0 VAP VSS sg13g2_and3_1
-XWL1 WLN1 TAP1 TAP2B SEL1 VAP VSS sg13g2_and3_1
+XWL0 WLN0 GO TAP2B SEL0 VAP VSS sg13g2_and3_1
+XWL1 WLN1 GO TAP2B SEL1 VAP VSS sg13g2_and3_1
 XBWL0 WLEN0 WLN0 VAP VSS sg13g2_buf_4 $ 16 wordline-driver inputs
 XBWL1 WLEN1 WLN1 VAP VSS sg13g2_buf_4
-XSA0 SAN0 TAP2 BUSYD WENR SEL0 VAP VSS sg13g2_and4_1
-XSA1 SAN1 TAP2 BUSYD WENR SEL1 VAP VSS sg13g2_and4_1
+* The read select is formed early, so only a two-input gate lies between TAP2 and SAE.
+XRS0 RSEL0 BUSYD WENR SEL0 VAP VSS sg13g2_and3_1
+XRS1 RSEL1 BUSYD WENR SEL1 VAP VSS sg13g2_and3_1
+XSA0 SAN0 TAP2 RSEL0 VAP VSS sg13g2_and2_2
+XSA1 SAN1 TAP2 RSEL1 VAP VSS sg13g2_and2_2
 * A sharp SAE edge sets the sense amplifiers' resolve time at ss.
 XBSA0 SAE0 SAN0 VAP VSS sg13g2_buf_8
 XBSA1 SAE1 SAN1 VAP VSS sg13g2_buf_8

@@ -39,7 +39,7 @@ def femto(length_um):
 
 
 def cell_block():
-    ports = f"{bus('BL', COLUMNS)} {bus('BLB', COLUMNS)} {bus('LWL', ROWS)} RD WR VAOK VA VMAX VWL VMC VSS"
+    ports = f"{bus('BL', COLUMNS)} {bus('BLB', COLUMNS)} {bus('LWL', ROWS)} RD WR VAOK VA VMAX VWL VMC RDYB VSS"
     lines = [HEADER, f".subckt cell_block {ports}"]
     lines.append("* ARRAY")
     for row in range(ROWS):
@@ -47,7 +47,7 @@ def cell_block():
             lines.append(f"XC{row}_{column} BL{column} BLB{column} LWL{row} VMC VMAX VSS bitcell")
     lines.append("")
     lines.append("* SUPPLY SELECTOR")
-    lines.append("XSEL RD WR VAOK VA VMAX VMC VWL VSS supply_selector")
+    lines.append("XSEL RD WR VAOK VA VMAX VMC VWL RDYB VSS supply_selector")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -80,7 +80,7 @@ CLAMPED = [f"GWL{row}" for row in range(ROWS)] + ["WLEN0", "WLEN1", "RD0", "RD1"
 def control_and_decode(ground, feeds=FEEDS):
     """The gated periphery, its standby switch and clamps, and the always-on logic, shared with the testbenches
     that leave the array out."""
-    lines = [f"XCTL CLK CEN WEN {bus('A', 5)} {bus('D', 8)} AOR",
+    lines = [f"XCTL CLK CEN WEN {bus('A', 5)} {bus('D', 8)} AOR RDYB0 RDYB1",
              f"+ {sense_outputs()} {bus('M', 8)} LAT {bus('RA', 4)} DEC_EN WLEN0 WLEN1 PCHC0 PCHC1 RD0 RD1 WR0 WR1",
              f"+ WE0 WE1 SAE0 SAE1 {bus('DR', 8)} BUSY AWAKE VAP {ground} control",
              f"XDEC {bus('RA', 4)} DEC_EN {bus('GWL', ROWS)} VAP {ground} row_decoder",
@@ -111,7 +111,7 @@ def macro_body(ground="VSS", feeds=FEEDS, wordline_supply="{prefix}VWL"):
         lines.append(f"* BLOCK {block}")
         lines.append(
             f"XB{block} {bus(prefix + 'BL', COLUMNS)} {bus(prefix + 'BLB', COLUMNS)} {bus(prefix + 'LWL', ROWS)}"
-            f" RD{block} WR{block} VAOK {feeds['blocks_va']} {feeds['blocks_vmax']} {prefix}VWL {prefix}VMC {ground}"
+            f" RD{block} WR{block} VAOK {feeds['blocks_va']} {feeds['blocks_vmax']} {prefix}VWL {prefix}VMC RDYB{block} {ground}"
             " cell_block")
         lines.append(f"C{prefix}VWL {prefix}VWL {ground} {femto(VWL_UM)}")
         for row in range(ROWS):

@@ -55,7 +55,8 @@ Clock to valid Q (read access)          15.59 ns    ss, 0 C, Vmax 1.08 V; limit 
 Read's end after the clock edge         21.15 ns    ss, 0 C, Vmax 1.32 V (wordline below 0.1 V, precharge on,
                                                     VMC back at Va)
 Cycle                                   100 ns      10 MHz; the read's end leaves 78 ns
-Input setup                             2 ns        design value; the benches present inputs 45 ns ahead
+Input setup (A, D, WEN)                 45 ns       as every bench presents them; 2 ns fails at ss, 0 C (no
+                                                    access takes place)
 Input hold                              1 ns        simulated for CEN at ss, 0 C and ff, 70 C
 CEN setup (wake from standby)           19.8 ns     the wake measures 19.43 ns at ss, 0 C, Vmax 1.32 V
                                                     (schematic), and a clock 19.8 ns after CEN falls starts

@@ -305,3 +305,26 @@ and 36 concern operation below Va 0.7 V and are open with that work.
      - The same VAOK hold on the standby switch's shifter, so the header stays off until the first wake
      - ramp_vap_rise and ramp_va_peak_current on the va_ramp bench, 2 samples at every corner. The re-arm bench
        holds the selectors but not the standby switch, so the re-arm rows watch the rails only
+
+Findings from the macro's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At fs and ff, 70 C the read wordline rose with VMC still near Va (read margin 72.9 mV)
+     - high
+     - A read's WLEN waits for a header replica in its selector
+     - read_supply_settled; read_ready_after_settle
+   * - R2
+     - The published 2 ns input setup failed at ss, 0 C (no access took place)
+     - medium
+     - The datasheet gives 45 ns, as every bench presents inputs
+     - datasheet timing table

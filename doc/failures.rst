@@ -182,6 +182,38 @@ Read wordline open after the chain ended
    12.9 ns after the clock, 5.07 ns before precharge returns at 18.0 ns (read_release). The control's chain was
    not changed.
 
+Read wordline ahead of the cell supply
+   WLEN was timed from BUSY through one kit delay cell, while VMC is switched from RD by the selector's shifter and
+   Vmax header. At fs and ff, 70 C the delay cell is fast and the header slow, so the read wordline reached half of
+   Va with VMC still at 0.712 to 0.723 V, where 100 mismatch cells at fs, 70 C give a read margin of 72.9 mV
+   against 100 mV. The access bench now judges VMC where each read's wordline rises (read_supply_settled, within
+   30 mV of Vmax at every corner and at 0 and 70 C), and the control holds a read's wordline until its own
+   selector lowers RDYB, which a replica of the Vmax header (same length, 0.30 um wide) charging a MOS load from
+   ground makes. Attempts, with figures from the drawn block (sel_block) and the access bench:
+
+   1. A 3.0 by 4.8 um load, sized so that RDYB falls after VMC is within 30 mV of Vmax: on the drawn block RDYB
+      came 1.50 (sf) to 2.93 ns (ss) after VMC, and the replica's gates on RGMX slowed vmc_settle to 5.03 ns at
+      ss against 5 ns.
+   2. A 3.0 by 2.4 um load and the RGMX pull-down XNR7 widened from 0.40 to 0.60 um: RDYB 0.30 (sf) to 1.07 ns
+      (ss) after VMC, vmc_settle 4.91 ns. On the access bench the read wordline then rose 7.1 ns after VMC had
+      settled at ss, 0 C, because the control's own path from RDYB to the wordline (a nand2, two and3, the buf_4
+      and the driver) takes 5.8 ns there, and read_access rose to 22.84 ns against 20 ns (19.70 ns at ss, 70 C).
+      The ss runs at 0 C and at Vmax 1.32 V also stopped on "timestep too small" at the bench clock buffer (404
+      and 46 ns).
+   3. Gates with stacks of three and four for GO, WLEN and SAE (a221oi, nand3 with inv_4, nand4 with inv_8): at
+      Va 0.7 V, ss, 0 C they were slower than the and-gates they replaced (SAE 4.47 ns after TAP2 against
+      3.0 ns), so only the a221oi for GO was kept.
+   4. The read request's path to the Vmax header drawn short (vmc_settle 4.05 ns at ss), a 1.0 by 1.0 um replica
+      load, so that RDYB falls 0.64 to 0.87 ns before VMC settles at every corner, which the control's path to
+      the wordline more than covers, SAE after TAP2 through one and2_2 with the read select formed early, and the
+      output latch's input stage twice as wide: read_access 18.25 ns at ss, 0 C, but sense_split 56.5 mV at ss,
+      0 C against 60 mV, because the faster SAE shortened the bitlines' time to split.
+   5. XT3 changed from dlygate4sd1 to dlygate4sd2: 58.7 mV, as the two cells have the same delay at ss, 0 C,
+      Va 0.7 V (1.03 and 1.05 ns by a one-gate deck, against 1.57 ns for dlygate4sd3).
+   6. XT3 a dlygate4sd3. This is the design. Development runs on the extracted core: the read wordline rises
+      1.0 ns (ff, 70 C) to 4.8 ns (ss, 0 C) after VMC is within 30 mV of Vmax, read_supply_settled at most
+      -1.2 mV, read_access 18.66 ns at ss, 0 C, sense_split 123.2 mV at ss, 0 C, and no ss run stopped.
+
 Sense margin samples with no SAE edge
    In the CI run two of the 120 sensemargin samples at sf, 70 C (13 and 18) printed no SAE crossing, so
    sense_split and sense_read had no figure there. The bench held BUSY at 0 V by .ic for the operating point
@@ -357,8 +389,9 @@ Sense split moved with the mismatch draws
    then 50.9 mV in the clean-clone CI runs of 2dd8386 and e769e25. The VAOK hold devices added to each supply
    selector come before the column in the deck, so every later mismatch draw moved to another device: sample 1's
    split went from 380.8 to 280.7 mV and sample 2's from 283.3 to 483.5 mV, while SAE stayed at 10.35 to 10.46 ns
-   and every sample read correctly. So the margin at 30 samples depends on the draw. Not mended yet: SAE's timing
-   or the cell's read current must grow, and the row is listed in signoff/pending.
+   and every sample read correctly, so the margin at 30 samples depended on the draw. The read wordline now waits
+   for VMC at Vmax (Read wordline ahead of the cell supply), so the cell reads with its full current, and the chain
+   from GO to TAP2 is timed for the split: 123.2 mV in the development run of that design.
 
 Retention leakage
 -----------------

@@ -470,8 +470,9 @@ fs, 0 C          9.35          3.01             12.86
 ff, 70 C         5.12          1.56             7.28
 ===============  ============  ===============  ============
 
-Vmax is 1.08 V where it is not given. The read's end is at most 21 ns after its clock edge, so with the 2 ns input
-setup a read fits in 23 ns, well inside the 100 ns cycle of the 10 MHz clock. The read_release margin of 5.02 ns
+Vmax is 1.08 V where it is not given. The read's end is at most 21 ns after its clock edge, well inside the 100 ns
+cycle of the 10 MHz clock. The benches change the next access's inputs 55 ns after the edge and present them 45 ns
+ahead of the next one, and that 45 ns is the input setup that the datasheet gives. The read_release margin of 5.02 ns
 at ss, 0 C is the time that the held chain adds after the wordline has closed.
 
 Low-Va confirmations

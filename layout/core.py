@@ -24,12 +24,12 @@ FINGER_MAX = 1500        # every n-well stays under 3 um across, where the deck 
 TRACK = 420
 STAGES = [("XH@VA", ""), ("XP@11", "XN@11"), ("XP@10", "XN@10"), ("XP@8 XP@9", "XN@8 XN@9"),
           ("XP@2 XP@1", "XN@2 XN@1"), ("X@LS.XP2 X@LS.XP1 XP@H X@LS.XPI", "X@LS.XN2 X@LS.XN1 X@LS.XNI"),
-          ("XP@3 XP@4 XP@5", "XN@4 XN@3 XN@5"), ("XP@6", "XN@6"), ("XP@7", "XN@7"), ("XH@MX", "")]
+          ("XP@3 XP@4 XP@5", "XN@4 XN@3 XN@5"), ("XP@6", "XN@6"), ("XP@7", "XN@7"), ("XP@12 XP@14", "XN@12 XN@14"), ("XH@MX", "XN@13")]
 RAILS = {("VSS", False): -800, ("VAOK", False): -1220,                   # under the nMOS row
          ("VMAX", True): 700, ("VA", True): 1120, ("VAOK", True): 1540, ("VMC", True): 2380, ("VWL", True): 2380}
 LONG = 4000              # nets longer than this keep the tracks beside them clear
 TIE_REACH = 18000        # nMOS Activ to the nearest substrate tie, under the 20 um latch-up rule
-WEAKEST = ["H", "NV", "NVB", "STOP", "N3B", "N3", "GMX", "GVA"]   # by driver strength, first served nearest its devices
+WEAKEST = ["H", "NV", "NVB", "STOP", "N3B", "N3", "REP", "GMX", "GVA"]   # by driver strength, first served nearest its devices
 STRAPS = {"VSS": -600, "VMAX": -1100, "VMC": -1600, "VA": -2100, "VAOK": -2600}
 
 layout = db.Layout()
@@ -369,7 +369,7 @@ def selector(top):
         rect(top, METAL3, x - 100, min(ends) - 145, x + 100, upper + 145 if upper < 0 else 100)
     for net in ("VA", "VAOK"):
         label(top, METAL3, net, STRAPS[net], min(pieces[net])[0])
-    for net in ("RD", "WR", "VWL"):
+    for net in ("RD", "WR", "VWL", "RDYB"):
         y, x = pieces[net][0]
         label(top, METAL2, net, x, y)
 

@@ -73,9 +73,9 @@ def periphery_deck(header, netlist, mode, va, vmax=decks.VMAX):
     sense = " ".join(["LOW"] * 16)
     outputs = (" ".join(f"M{bit}" for bit in range(8)) + " LAT RA0 RA1 RA2 RA3 DEC_EN WLEN0 WLEN1 PCHB0 PCHB1"
                " RD0 RD1 WR0 WR1 WE0 WE1 SAE0 SAE1 " + " ".join(f"DR{bit}" for bit in range(8)) + " BUSY")
-    lines += [f"xctl CLK CEN WEN {addresses} {data} AOR {sense} {outputs} AWAKE VA 0 control", "",
+    lines += [f"xctl CLK CEN WEN {addresses} {data} AOR RDYB0 LOW {sense} {outputs} AWAKE VA 0 control", "",
               "* SELECTOR",
-              "xsel RD0 WR0 VAOK VA VMAX VMC VWL 0 supply_selector",
+              "xsel RD0 WR0 VAOK VA VMAX VMC VWL RDYB0 0 supply_selector",
               f"c_vmc VMC 0 {VMC_LOAD}", f"c_vwl VWL 0 {VWL_LOAD}", "",
               "* DRIVERS",
               "* The global wordline follows the decoder enable through one gate on Va, as the row decoder does.",

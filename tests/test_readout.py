@@ -364,3 +364,57 @@ def test_bit_errors_sample_at_the_slow_period():
         table[f"v(q{bit})"] = q
     assert readout.bit_errors(table, reads, period) == 0
     assert readout.bit_errors(table, reads) > 0
+
+
+def supply_gap_waves(gaps_mv, rise_ns=7.0, vmax=1.08):
+    """The access sequence's reads, each with its block's VMC ramping from Va to Vmax over 4 ns from +2 ns and its
+    local wordline stepping to Va at rise_ns. gaps_mv lists, per read, the VMC shortfall held from the ramp's end."""
+    operations = patterns.access_operations()
+    edges = patterns.clock_edges(operations)
+    time = numpy.arange(0.0, (edges[-1] + 60.0) * 1e-9, 0.02e-9)
+    names = ["v(xdut.b0_lwl0)", "v(xdut.b1_lwl15)", "v(xdut.b0_vmc)", "v(xdut.b1_vmc)"]
+    waves = {"time": time, "v(va)": numpy.full_like(time, VA), "v(vmax)": numpy.full_like(time, vmax)}
+    waves.update({name: numpy.full_like(time, VA if "vmc" in name else 0.0) for name in names})
+    gaps = iter(gaps_mv)
+    for edge, operation in zip(edges, operations):
+        if operation[0] != "read":
+            continue
+        block, row = divmod(operation[1], 16)
+        since = time - edge * 1e-9
+        top = vmax - next(gaps) * 1e-3
+        ramp = VA + (top - VA) * numpy.clip((since - 2e-9) / 4e-9, 0.0, 1.0)
+        window = (since >= 0) & (since < 40e-9)
+        waves[f"v(xdut.b{block}_vmc)"][window] = ramp[window]
+        waves[f"v(xdut.b{block}_lwl{row})"][window & (since >= rise_ns * 1e-9)] = VA
+    return waves
+
+
+def test_read_supply_gap_known_answer():
+    waves = supply_gap_waves([10.0, 10.0, 10.0])
+    assert readout.read_supply_gap_mv(waves, patterns.access_operations()) == pytest.approx(10.0, abs=0.5)
+
+
+def test_read_supply_gap_counts_a_wordline_on_the_ramp():
+    # Half way up the ramp from 0.7 V to 1.08 V the shortfall is 190 mV.
+    waves = supply_gap_waves([0.0, 0.0, 0.0], rise_ns=4.0)
+    assert readout.read_supply_gap_mv(waves, patterns.access_operations()) == pytest.approx(190.0, abs=3.0)
+
+
+def test_read_supply_gap_takes_the_worst_read_in_either_order():
+    operations = patterns.access_operations()
+    assert readout.read_supply_gap_mv(supply_gap_waves([5.0, 40.0, 5.0]), operations) == pytest.approx(40.0, abs=0.5)
+    assert readout.read_supply_gap_mv(supply_gap_waves([40.0, 5.0, 5.0]), operations) == pytest.approx(40.0, abs=0.5)
+
+
+def test_read_supply_gap_fails_without_the_read_word():
+    waves = supply_gap_waves([10.0, 10.0, 10.0])
+    del waves["v(xdut.b0_lwl0)"]
+    with pytest.raises(readout.ReadoutError, match="holds no"):
+        readout.read_supply_gap_mv(waves, patterns.access_operations())
+
+
+def test_read_supply_gap_fails_when_the_wordline_stays_low():
+    waves = supply_gap_waves([10.0, 10.0, 10.0])
+    waves["v(xdut.b1_lwl15)"][:] = 0.0
+    with pytest.raises(readout.ReadoutError, match="never rose"):
+        readout.read_supply_gap_mv(waves, patterns.access_operations())

@@ -118,20 +118,24 @@ def stimulus_and_macro(operations, assist_off=False, macro=None, period_ns=patte
 
 
 def initial_state(operations, path="XDUT.", background=lambda block, row: 0):
-    """.ic lines that set every cell to the inverse of the first word written to it (background elsewhere), and
-    the block rails VMC and VWL and the gated rail VAP to Va.
+    """.ic lines that set every cell to the inverse of the first word written to it (background elsewhere), the
+    block rails VMC and VWL and the gated rail VAP to Va, and the always-on latches to their power-on state: the
+    Va detector with VAOK up and the assist-off register holding the assisted mode.
 
     The runs start from these values with uic. The operating point was slow to find, or not found, once the
     standby switch was in, and a .nodeset left every cell at its metastable point, where ngspice stopped a few ns
-    later as they all resolved at once. The names are those of the extracted cell_block, in which a cell's node
-    x/n becomes x_n.
+    later as they all resolved at once. The assist-off register's slave latch, left at 0 V, resolved only after
+    22 ns at ss, 0 C, and the pattern run stopped at that flip. The names are those of the extracted cell_block, in
+    which a cell's node x/n becomes x_n.
     """
     first = {}
     for operation in operations:
         if operation[0] == "write" and operation[1] not in first:
             first[operation[1]] = operation[2]
     rails = " ".join(f"v({path}B{block}_{rail})={{vdd}}" for block in range(2) for rail in ("VMC", "VWL"))
-    lines = [f"+ {rails} v({path}VAP)={{vdd}}"]
+    always_on = (f"v({path}XVAD.LOW)={{vmax}} v({path}XVAD.HIGH)=0 v({path}VAOK)={{vmax}} v({path}XAOR.SL)=0 "
+                 f"v({path}XAOR.SLB)={{vdd}} v({path}AOR)=0")
+    lines = [f"+ {rails} v({path}VAP)={{vdd}}", f"+ {always_on}"]
     for block in range(2):
         for row in range(16):
             word = first.get(patterns.address(block, row), background(block, row) ^ 0xFF) ^ 0xFF
@@ -320,7 +324,7 @@ def addressing_deck():
     for row in range(16):
         lines.append(f"CGWL{row} GWL{row} 0 {tile.femto(tile.GLOBAL_WORDLINE_UM)}")
     for block in range(2):
-        lines.append(f"XSEL{block} RD{block} WR{block} VAOK VA VMAX VMC{block} VWL{block} 0 supply_selector")
+        lines.append(f"XSEL{block} RD{block} WR{block} VAOK VA VMAX VMC{block} VWL{block} RDYB{block} 0 supply_selector")
         lines.append(f"CVMC{block} VMC{block} 0 {tile.VMC_LOAD_FF:.1f}f")
         lines.append(f"CVWL{block} VWL{block} 0 {tile.femto(tile.VWL_UM)}")
         for row in range(16):
@@ -371,7 +375,7 @@ def ramp_deck():
         lines.append(f"CGWL{row} GWL{row} 0 {tile.femto(tile.GLOBAL_WORDLINE_UM)}")
     lines += ["", "* SELECTORS"]
     for block in range(tile.BLOCKS):
-        lines.append(f"XSEL{block} RD{block} WR{block} VAOK VA VMAX VMC{block} VWL{block} 0 supply_selector")
+        lines.append(f"XSEL{block} RD{block} WR{block} VAOK VA VMAX VMC{block} VWL{block} RDYB{block} 0 supply_selector")
         lines.append(f"CVMC{block} VMC{block} 0 {tile.VMC_LOAD_FF:.1f}f")
         lines.append(f"CVWL{block} VWL{block} 0 {WORDLINE_SUPPLY_LOAD_FF:.1f}f")
 
@@ -450,7 +454,7 @@ DECKS = {
     "access.sp": lambda: readout_deck(
         "access bench: reads that turn every Q bit over", patterns.access_operations(), "access.txt",
         extra=("release.txt", "v(XDUT.B1_LWL15) v(XDUT.PCHB1) v(XDUT.WE1) v(XDUT.B1_BL1) v(XDUT.B1_VWL) "
-                              "v(XDUT.B1_VMC) v(VMAX)"), background=patterns.access_background),
+                              "v(XDUT.B1_VMC) v(VMAX) v(XDUT.B0_LWL0) v(XDUT.B0_VMC)"), background=patterns.access_background),
     "confirm.sp": lambda: readout_deck(
         "low-Va confirmation: one write and one read of each value in each block, assisted",
         patterns.confirm_operations(), "confirm.txt", period_ns=patterns.CONFIRM_PERIOD_NS, max_step=CONFIRM_STEP),

@@ -13,7 +13,7 @@ LOW_SHARE = 0.2      # a zero reads below 20% of Va
 COLUMNS = ["time", "v(clk)", "v(va)"] + [f"v(q{bit})" for bit in range(8)]
 WORDLINE_COLUMNS = ["time", "v(clk)", "v(va)"] + [f"v(lwl{index})" for index in range(32)]
 RELEASE_COLUMNS = ["time", "v(va)", "v(xdut.b1_lwl15)", "v(xdut.pchb1)", "v(xdut.we1)", "v(xdut.b1_bl1)",
-                   "v(xdut.b1_vwl)", "v(xdut.b1_vmc)", "v(vmax)"]
+                   "v(xdut.b1_vwl)", "v(xdut.b1_vmc)", "v(vmax)", "v(xdut.b0_lwl0)", "v(xdut.b0_vmc)"]
 RAIL_COLUMNS = ["time", "v(va)", "v(xdut.b0_vmc)", "v(xdut.b1_vmc)", "v(xdut.b0_vwl)", "v(xdut.b1_vwl)"]
 BITLINE_COLUMNS = ["time", "v(va)"] + [f"v(b{block}_{side}{column})" for block in range(2) for side in ("bl", "blb")
                                         for column in range(8)]
@@ -200,6 +200,32 @@ def read_end_ns(waves, edge_ns):
     return (max(fallen, returned, precharge) - start) * 1e9
 
 
+def read_supply_gap_mv(waves, operations, period_ns=patterns.PERIOD_NS):
+    """Largest shortfall of VMC below Vmax, in mV, at the moment a read's local wordline first rises through half
+    of Va, over every read of the sequence.
+
+    The table must hold the local wordline and VMC of every word read (v(xdut.b<block>_lwl<row>) and
+    v(xdut.b<block>_vmc)).
+    """
+    time = waves["time"]
+    worst = None
+    for edge, operation in zip(patterns.clock_edges(operations, period_ns), operations):
+        if operation[0] != "read":
+            continue
+        block, row = divmod(operation[1], 16)
+        wordline, supply = f"v(xdut.b{block}_lwl{row})", f"v(xdut.b{block}_vmc)"
+        if wordline not in waves or supply not in waves:
+            raise ReadoutError(f"the table holds no {wordline} and {supply} for the read at {edge:g} ns")
+        risen = crossing_s(waves, wordline, edge * 1e-9, sample_time_s(edge, period_ns), rising=True)
+        if risen is None:
+            raise ReadoutError(f"the local wordline never rose in the read at {edge:g} ns")
+        gap = (level_at(waves, "v(vmax)", risen) - level_at(waves, supply, risen)) * 1e3
+        worst = gap if worst is None else max(worst, gap)
+    if worst is None:
+        raise ReadoutError("no read in the sequence")
+    return worst
+
+
 def write_lead_ns(waves, edge_ns):
     """Time from the driven bitline falling below 0.1 V to the local wordline passing half of VWL.
 
@@ -317,6 +343,7 @@ def main(argv):
             edge = patterns.clock_edges(patterns.access_operations())[patterns.FAR_READ_INDEX]
             print(f"read_release_ns = {read_release_ns(release, edge):.4f}")
             print(f"read_end_ns = {read_end_ns(release, edge):.4f}")
+            print(f"read_supply_gap_mv = {read_supply_gap_mv(release, patterns.access_operations()):.2f}")
     except ReadoutError as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1

@@ -138,7 +138,7 @@ benches simulate it from its extraction.
            |    |      |          | block 0                block 1      |
            |    |      +--------->| 16 wl_driver (GWL.WLEN -> VWL)      |
            |    |                 | cell_block: 16 x 8 bitcell          |
-           |    +---------------->|   supply_selector (VMC, VWL)        |
+           |    +---------------->|   supply_selector (VMC, VWL, RDYB)  |
            |   precharge_gate --->| 8 columns: precharge, write_driver, |
            +--------------------->|   sense_amp (on VAP)                |
                                   +-------------------------------------+
