@@ -103,7 +103,8 @@ c_vap VAP 0 100f $ VAP mesh across the periphery
 + v(x1.delay)={vdd} v(x2.delay)={vdd} v(x3.delay)={vdd} v(x1.dkn)=0 v(x2.dkn)=0 v(x3.dkn)=0
 
 .control
-option method=gear reltol=1e-4 trtol=1 rshunt=1e12
+* KLU, as in the whole-macro decks: with the default solver the tt run stopped 13 ns into the wake.
+option method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu
 save v(cen) v(clk) v(busy) v(busy_ctl) v(xctl.busyrb) v(va) v(vmax) v(vap) v(sleep) v(awake) v(x2.hgate) v(sleep_held) v(awake_held) i(vmeas_va) i(vmeas_vmax) i(vmeas_vap) i(vmeas_header)
 * Steps are capped at 2 ns. A 0.2 ns cap cost three times the run for the same figures, and caps of 5 and 10 ns
 * stopped on "time step too small" at the VA node just after the wake.

@@ -131,6 +131,14 @@ Whole-macro runs stopped by the solver
        stopped at 925 ns, with Vmax near 0.5 V and Va at 0 V, as the shifters' loads and the new VAOK holds begin
        to conduct. The power-up deck keeps trtol=1, with which the ten ss samples all reached their end
        (startup_vmax_current 0.032 to 0.041 uA).
+   20. With the read ready wait in (Read wordline ahead of the cell supply), three runs of development and CI stopped
+       at events of the same kind. The pattern at ss, 0 C stopped at 22.3 ns, where the assist-off register's slave
+       latch, left at 0 V by uic, flipped after resolving for 22 ns; the decks now start the Va detector and that
+       register in their power-on state by .ic, and the pattern then ran to its end at every corner. In the
+       clean-clone CI run of 0dad606 the access run at ff, 0 C stopped at 469.8 ns, as the sleep delay after the
+       last read crossed the TIMEB inverter's threshold (the event of item 18); the access deck now keeps trtol=1,
+       with which that run reached its end (590 s against about 270 s). The standby bench at tt stopped 13 ns into
+       the wake (33.1 ns) with the default solver; with KLU, as the whole-macro decks use, it reached its end.
 
 Supply current above its limit
    The activity bench at tt gave 15.76 uA (12.51 uA from VA, 3.26 uA from VMAX) against 15 uA, where the first cut

@@ -14,8 +14,9 @@ EDGE_NS = 0.1
 # 0.7 pA from a node at Va, a few nA over the whole macro, which can only raise the retention figure.
 # The stops that remained came from Newton iterations that diverge to NaN on a long step across a violent event
 # (the one-step wake of the VAP header, VAOK's rise with the selectors' shifters set), because the PSP model has no
-# limiting. Those events are now gentle (a staged header, shifters held while VAOK is low), so every whole-macro
-# deck runs at the default truncation-error factor (Design failures, whole-macro runs stopped by the solver).
+# limiting. Those events are now gentle (a staged header, shifters held while VAOK is low), so the whole-macro
+# decks run at the default truncation-error factor except where a setting below says why (Design failures,
+# whole-macro runs stopped by the solver).
 def options(reltol="1e-4", trtol=None):
     """The solver line; a deck that sets its own reltol or trtol says why beside it."""
     line = f"option method=gear reltol={reltol} klu rshunt=1e12"
@@ -29,6 +30,9 @@ OPTIONS = options()
 # solver take a 2.3 ns step across the start of the sleep edge (the delay plate crossing the TIMEB inverter's
 # threshold, which sets off SLEEP, the header's shifter and the clamps at once).
 RETENTION_OPTIONS = options(trtol=1)
+# The access run keeps trtol=1 for the same event: at the default it stopped at ff, 0 C at 469.8 ns, where the
+# sleep delay after the last read crossed the TIMEB inverter's threshold.
+ACCESS_OPTIONS = options(trtol=1)
 STEP = "1n"
 # The robustness record reruns every deck with all steps and caps scaled by this factor (make robust).
 STEP_SCALE = 1.0
@@ -147,14 +151,14 @@ def initial_state(operations, path="XDUT.", background=lambda block, row: 0):
 
 
 def readout_deck(title, operations, data_file, assist_off=False, extra=None, period_ns=patterns.PERIOD_NS,
-                 max_step=STEP, background=lambda block, row: 0):
+                 max_step=STEP, background=lambda block, row: 0, solver=OPTIONS):
     """extra: (file name, vectors) of internal nodes written beside the Q waveforms."""
     stop = patterns.scaled(patterns.START_NS + len(operations) * patterns.PERIOD_NS, period_ns)
     saved = " ".join(f"v(Q{bit})" for bit in range(8))
     extra_file, extra_vectors = extra if extra else (None, "")
     lines = [title, GENERATED] + supplies() + stimulus_and_macro(operations, assist_off, period_ns=period_ns)
     lines += initial_state(operations, background=background)
-    lines += [".control", OPTIONS, f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
+    lines += [".control", solver, f"save v(CLK) v(VA) {saved} {extra_vectors}".rstrip(),
               f"tran {step(max_step)} {stop:g}n uic", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data_file} v(CLK) v(VA) {saved}"]
     if extra_file:
@@ -454,7 +458,8 @@ DECKS = {
     "access.sp": lambda: readout_deck(
         "access bench: reads that turn every Q bit over", patterns.access_operations(), "access.txt",
         extra=("release.txt", "v(XDUT.B1_LWL15) v(XDUT.PCHB1) v(XDUT.WE1) v(XDUT.B1_BL1) v(XDUT.B1_VWL) "
-                              "v(XDUT.B1_VMC) v(VMAX) v(XDUT.B0_LWL0) v(XDUT.B0_VMC)"), background=patterns.access_background),
+                              "v(XDUT.B1_VMC) v(VMAX) v(XDUT.B0_LWL0) v(XDUT.B0_VMC)"), background=patterns.access_background,
+        solver=ACCESS_OPTIONS),
     "confirm.sp": lambda: readout_deck(
         "low-Va confirmation: one write and one read of each value in each block, assisted",
         patterns.confirm_operations(), "confirm.txt", period_ns=patterns.CONFIRM_PERIOD_NS, max_step=CONFIRM_STEP),
