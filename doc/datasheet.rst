@@ -9,8 +9,8 @@ pin runs the array conventionally at Va, which lets a tester screen weak cells a
 self-test.
 
 Each figure below says whether it comes from the schematic, from the whole macro with its drawn core extracted
-("extracted"), or from the fail-bit model, and names the run that made it. "CI run of e769e25" is the clean-clone
-``.ci/run`` of that commit on 2026-12-25 (started 08:03 UTC), whose circuits are those of this release. A figure
+("extracted"), or from the fail-bit model, and names the run that made it. "CI run of fb94604" is the clean-clone
+``.ci/run`` of that commit on 2026-12-25 (started 23:47 UTC), whose circuits are those of this release. A figure
 that names an earlier run comes from a circuit that has not changed since.
 
 Pins
@@ -46,34 +46,35 @@ Clock           up to 10 MHz    at Va 0.7 V
 Timing
 ------
 
-Va 0.7 V, extracted, CI run of e769e25, at the worst corner that its row names.
+Va 0.7 V, extracted, CI run of fb94604, at the worst corner that its row names. A read's wordline waits for its
+block's selector to report the Vmax header nearly done, so VMC is within 30 mV of Vmax when the wordline rises.
 
 ======================================  ==========  ==========================================================
 Parameter                               Value       Condition
 ======================================  ==========  ==========================================================
-Clock to valid Q (read access)          15.59 ns    ss, 0 C, Vmax 1.08 V; limit 20 ns
-Read's end after the clock edge         21.15 ns    ss, 0 C, Vmax 1.32 V (wordline below 0.1 V, precharge on,
+Clock to valid Q (read access)          18.51 ns    ss, 0 C, Vmax 1.08 V; limit 20 ns
+Read's end after the clock edge         25.07 ns    ss, 0 C, Vmax 1.08 V (wordline below 0.1 V, precharge on,
                                                     VMC back at Va)
-Cycle                                   100 ns      10 MHz; the read's end leaves 78 ns
+Cycle                                   100 ns      10 MHz; the read's end leaves 74 ns
 Input setup (A, D, WEN)                 45 ns       as every bench presents them; 2 ns fails at ss, 0 C (no
                                                     access takes place)
 Input hold                              1 ns        simulated for CEN at ss, 0 C and ff, 70 C
-CEN setup (wake from standby)           19.8 ns     the wake measures 19.43 ns at ss, 0 C, Vmax 1.32 V
+CEN setup (wake from standby)           19.8 ns     the wake measures 19.38 ns at ss, 0 C, Vmax 1.32 V
                                                     (schematic), and a clock 19.8 ns after CEN falls starts
                                                     its access at ss, 0 C, Vmax 1.08 and 1.32 V
-Write release, wordline to bitlines     2.52 ns     sf, Vmax 1.32 V (at least 0 ns)
-Write lead, bitline to wordline         1.96 ns     sf, Vmax 1.32 V (at least 0 ns)
+Write release, wordline to bitlines     2.49 ns     sf, Vmax 1.32 V (at least 0 ns)
+Write lead, bitline to wordline         2.57 ns     sf, Vmax 1.32 V (at least 0 ns)
 ======================================  ==========  ==========================================================
 
 Supply current and retention
 ----------------------------
 
-With reads and writes alternating at 10 MHz, tt, Va 0.7 V, Vmax 1.2 V, the macro draws 13.91 uA from both rails
-(extracted, CI run of e769e25, limit 15 uA).
+With reads and writes alternating at 10 MHz, tt, Va 0.7 V, Vmax 1.2 V, the macro draws 14.47 uA from both rails
+(extracted, CI run of fb94604, limit 15 uA).
 
 In standby (CEN high) the control, the row decoder, the sense amplifiers and the write drivers' data inverters
 lose their rail VAP, and the bitlines float. Retention at ff, 70 C, Va 0.7 V, Vmax 1.32 V, with a checkerboard in
-every row of both blocks, extracted, CI run of e769e25:
+every row of both blocks, extracted, CI run of fb94604:
 
 ==========================  ==========
 Group                       nA
@@ -81,12 +82,12 @@ Group                       nA
 Cells through VMC           73.71
 Bitlines and precharge      32.98
 Wordline drivers            23.83
-Selectors                   19.34
-Always-on logic             17.92
+Selectors                   25.14
+Always-on logic             18.01
 Va detector                 8.45
-VAP domain                  0.03
+VAP domain                  -0.02
 Write drivers               0.01
-Macro, a bit                0.689
+Macro, a bit                0.711
 ==========================  ==========
 
 The macro limit is 1 nA a bit. After 150 standby cycles every bit reads back correctly.
@@ -106,7 +107,7 @@ Va = Vmax = 1.08 V, sf and ff        2.64        ff, 70 C
 Margins
 -------
 
-Mean minus three sigma over 30 mismatch samples, Va 0.7 V unless given, schematic, CI run of e769e25, worst over the corners,
+Mean minus three sigma over 30 mismatch samples, Va 0.7 V unless given, schematic, CI run of fb94604, worst over the corners,
 temperatures and Vmax that each row names:
 
 ==============================================  ==========  =================================
@@ -127,21 +128,21 @@ bit's fail probability as one minus the product of Phi(mu/sigma) over the three 
 times that, and the cells' minimum Va is where it equals one. A mode's minimum Va is the larger of that and its
 periphery limit, the lowest Va at which the wordline driver fed by its selector, with the control at the same Va,
 raises a write wordline to 90% of its level within half of WLEN's high time (and, assisted, VMC settles before
-WLEN). Figures of the model bench in the CI run of e769e25 (two mismatch samples, the one with the smaller gap
+WLEN). Figures of the model bench in the CI run of fb94604 (two mismatch samples, the one with the smaller gap
 given):
 
 =============================  ============  ============
 Figure (model)                 Assisted      Assist off
 =============================  ============  ============
-Cells' minimum Va              0.248 V       0.389 V
-Periphery limit                0.619 V       0.661 V
-Minimum Va                     0.619 V       0.661 V
+Cells' minimum Va              0.243 V       0.397 V
+Periphery limit                0.600 V       0.591 V
+Minimum Va                     0.600 V       0.591 V
 Binding limit                  periphery     periphery
 Nominal cell's zero margin     0.195 V       0.279 V
 Same, transistor search        0.192 V       0.283 V
 =============================  ============  ============
 
-The gap between the modes is 42.1 mV (43.7 mV in the other sample) against the 100 mV that the specification asks, because both modes stop at
+The gap between the modes is -9.4 mV (7.8 mV in the other sample) against the 100 mV that the specification asks, because both modes stop at
 their wordline drivers and selectors long before their cells. The model places the nominal cell's zero-margin Va
 within 3.9 mV of the transistor search (limit 50 mV).
 
@@ -150,8 +151,8 @@ within 3.9 mV of the transistor search (limit 50 mV).
 The whole macro (extracted core, typical, clock 1 MHz) wrote and read 0x55 and 0xAA in the far word of each block
 with no bit wrong at Va 0.66 V assisted and at Va 0.7225 V with ASSIST_OFF high, where VMC and VWL stayed within
 28.4 mV of Va (``make confirm``, 24 Dec, 18:09 UTC). Those runs were set from the first model run's minima
-(0.610 and 0.6725 V) plus 50 mV, on the circuits before the staged wake and the selectors' VAOK hold, so they
-sit 41 mV and 62 mV above the minima in the table and have not been rerun.
+(0.610 and 0.6725 V) plus 50 mV, on the circuits before the staged wake, the selectors' VAOK hold and the read
+wordline's wait for VMC, so they sit 60 mV and 132 mV above the minima in the table and have not been rerun.
 
 Assist-off screen
 -----------------
@@ -166,8 +167,8 @@ A tester screens weak cells with the conventional array, whose margins are the s
 5. Reject a part whose assist-off run fails at the Va floor that the application needs, and log the minimum to
    compare against the model's count. Set assist_off_mode low and run once more before release.
 
-Note that the assist-off minimum sits at 0.661 to 0.669 V in this design (the two model samples), so a part at
-Va 0.7 V has 31 to 39 mV of screen range before its wordline drivers, not its cells, stop it.
+Note that the assist-off minimum sits at 0.591 to 0.614 V in this design (the two model samples), so a part at
+Va 0.7 V has 86 to 109 mV of screen range before its wordline drivers, not its cells, stop it.
 
 Drawn core
 ----------
@@ -175,7 +176,7 @@ Drawn core
 .. image:: cell_block.png
 
 cell_block (16 rows by 8 columns of cells with their supply selector) is drawn by ``layout/core.py`` at a cell pitch
-of 3.70 by 1.16 um and covers 2449.5 um2 (CI run of e769e25, DRC and LVS clean). The macro's benches simulate it
+of 3.70 by 1.16 um and covers 2512.9 um2 (CI run of fb94604, DRC and LVS clean). The macro's benches simulate it
 from its extraction.
 
 .. image:: read_access.png

@@ -454,25 +454,25 @@ Read's end and the cycle
 
 The read now holds its chain until the local wordline is below 0.1 V, so the read's end sets its share of the
 cycle. The access bench prints ``read_end_ns``, the time from the far read's clock edge to the last of the
-wordline below 0.1 V, precharge on and VMC back within 30 mV of Va. These figures were read by
-``python3 -m benches.readout access`` from the run folders of the clean-clone CI run of commit 4e2511c (extracted
-core), whose waveforms already held every node that it needs:
+wordline below 0.1 V, precharge on and VMC back within 30 mV of Va. These figures come from the access bench's
+readout (``python3 -m benches.macro.readout access``) in the clean-clone CI run of commit fb94604 (extracted core),
+where a read's wordline waits for its selector's RDYB:
 
 ===============  ============  ===============  ============
 Corner           access ns     read_release ns  read_end ns
 ===============  ============  ===============  ============
-ss, 0 C          15.46         5.02             20.58
-ss, 1.32 V       15.57         5.23             20.98
-ss, 70 C         12.11         3.80             16.34
-tt, 0 C          9.04          2.89             12.37
-sf, 1.32 V       9.29          3.01             12.63
-fs, 0 C          9.35          3.01             12.86
-ff, 70 C         5.12          1.56             7.28
+ss, 0 C          18.51         4.87             25.07
+ss, 1.32 V       17.60         5.05             24.48
+ss, 70 C         15.41         3.71             20.95
+tt, 0 C          11.45         2.83             15.81
+sf, 1.32 V       10.87         2.93             15.08
+fs, 0 C          12.26         2.92             16.59
+ff, 70 C         7.42          1.55             10.13
 ===============  ============  ===============  ============
 
-Vmax is 1.08 V where it is not given. The read's end is at most 21 ns after its clock edge, well inside the 100 ns
+Vmax is 1.08 V where it is not given. The read's end is at most 25.1 ns after its clock edge, well inside the 100 ns
 cycle of the 10 MHz clock. The benches change the next access's inputs 55 ns after the edge and present them 45 ns
-ahead of the next one, and that 45 ns is the input setup that the datasheet gives. The read_release margin of 5.02 ns
+ahead of the next one, and that 45 ns is the input setup that the datasheet gives. The read_release margin of 4.87 ns
 at ss, 0 C is the time that the held chain adds after the wordline has closed.
 
 Low-Va confirmations

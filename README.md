@@ -9,8 +9,8 @@ tester can screen weak cells at stepped Va.
 
 ## Results
 
-The figures below were printed by one run of `.ci/run` on a clean clone of commit e769e25 with an empty HOME, on
-2026-12-25 (started 08:03 UTC). That run ended `SIGNOFF OPEN sram` (every failed row is in `signoff/pending`) and
+The figures below were printed by one run of `.ci/run` on a clean clone of commit fb94604 with an empty HOME, on
+2026-12-25 (started 23:47 UTC). That run ended `SIGNOFF OPEN sram` (every failed row is in `signoff/pending`) and
 `SIGNOFF PASS cell_block`, and every figure in the table is that run's (read from its report.json).
 "Extracted" means that the whole-macro bench simulated cell_block from its Magic extraction. Other figures come from
 the schematic at Va 0.7 V. A row's figure is its worst case over the corners and samples that it names.
@@ -20,43 +20,45 @@ the schematic at Va 0.7 V. A row's figure is its worst case over the corners and
 | function_typical, tt | 0 bits | 0 bits (extracted) | met |
 | function_corners, every corner | 0 bits | 0 bits at every corner (extracted) | met |
 | function_0v6 (stretch), Va 0.6 V, tt | 0 bits | 0 bits (extracted) | met |
-| read_access, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 15.59 ns at ss, 0 C (extracted) | met |
+| read_access, Vmax 1.08 V, 0 and 70 C | at most 20 ns | 18.51 ns at ss, 0 C (extracted) | met |
+| read_supply_settled, Vmax minus VMC where each read's wordline rises, every corner, 0 and 70 C | at most 30 mV | -1.05 mV at ff, 70 C (VMC above Vmax at every corner; extracted) | met |
 | read_noise_margin, mean − 3 sigma | at least 100 mV | 302.9 mV (fs, 70 C) | met |
 | write_margin, mean − 3 sigma | at least 100 mV | 322.8 mV (ss, 0 C, Vmax 1.08 V) | met |
-| retention_leakage, checkerboard in every row, ff, 70 C | at most 1 nA a bit | 0.689 nA a bit (extracted, 0 bits wrong after the wake) | met |
-| supply_current, 10 MHz, tt | at most 15 uA | 13.91 uA (extracted) | met |
+| retention_leakage, checkerboard in every row, ff, 70 C | at most 1 nA a bit | 0.711 nA a bit (extracted, 0 bits wrong after the wake) | met |
+| supply_current, 10 MHz, tt | at most 15 uA | 14.47 uA (extracted) | met |
 | startup_vmax_current, 10 samples a corner | at most 1 uA | 0.193 uA at tt | met |
 | powerup_sequence, 2 samples, tt | 0 bits | 0 bits in both samples (extracted) | met |
 | ramp_rail_excursion, 2 samples a corner | at most 30 mV | 0.18 mV at ff (rise above the higher of Va and the rail's level at the ramp's start) | met |
 | ramp_vap_rise and ramp_va_peak_current, 2 samples a corner | 30 mV, 50 uA | 16.5 mV and 13.8 uA, both at ss | met |
-| read_release, every corner, 0 and 70 C | at least 0 ns | 1.58 ns at ff, 70 C; 5.08 ns at ss, 0 C (extracted) | met |
-| write_release and write_lead, Vmax 1.32 V | at least 0 ns | write_release 2.52 ns, write_lead 1.96 ns, both at sf (extracted) | met |
+| read_release, every corner, 0 and 70 C | at least 0 ns | 1.55 ns at ff, 70 C; 4.87 ns at ss, 0 C (extracted) | met |
+| write_release and write_lead, Vmax 1.32 V | at least 0 ns | write_release 2.49 ns, write_lead 2.57 ns, both at sf (extracted) | met |
 | column_write_release, one column's write with the control, Vmax 1.32 V, sf and ss | at least 0 ns | 2.62 ns at sf | met |
-| wake_time to BUSY's reset at the flip-flops, ss, Vmax 1.08 and 1.32 V | at most 20 ns | 19.43 ns at Vmax 1.32 V, 18.04 ns at 1.08 V (published CEN setup 19.8 ns) | met |
+| wake_time to BUSY's reset at the flip-flops, ss, Vmax 1.08 and 1.32 V | at most 20 ns | 19.38 ns at Vmax 1.32 V (published CEN setup 19.8 ns) | met |
 | wake_clock_taken, clock 19.8 ns after CEN, ss, Vmax 1.08 and 1.32 V | BUSY rises | BUSY rose at both | met |
 | wake_peak_current, Va 0.7 V, every corner | at most 2.1 mA | 1.27 mA at ff | met |
 | wake_peak_current_vmax, Va = Vmax = 1.08 V, sf and ff, 0 and 70 C | at most 3.2 mA | 2.64 mA at ff, 70 C | met |
 | va_detect_rearm and va_detect_rearm_hold, 10 samples a corner | 100 mV, 30 mV | VAOK 0.0045 mV after Va falls, rails 0.015 mV above Va on the second ramp | met |
-| assist_off_rails and assist_off_function, tt | 30 mV, 0 bits | 28.08 mV, 0 bits (extracted) | met |
+| assist_off_rails and assist_off_function, tt | 30 mV, 0 bits | 23.64 mV, 0 bits (extracted) | met |
 | assist_off_power_on, 2 samples a corner | AOR low | AOR low in all 10 runs | met |
-| wordline_rise, VWL from a supply_selector | at most 1 ns | 1.468 ns at ss, Vmax 1.32 V | **missed**, pending |
+| wordline_rise, VWL from a supply_selector | at most 1 ns | 1.476 ns at ss, Vmax 1.32 V | **missed**, pending |
 | sense_resolve_pos and _neg, ss | at most 1 ns | 1.20 and 1.28 ns | **missed**, out of reach with three records, pending |
-| sense_split, 30 samples, mean − 3 sigma | at least 60 mV | 50.9 mV at ss, 0 C (every sample read correctly) | **missed**, pending |
+| sense_split, 30 samples, mean − 3 sigma | at least 60 mV | 123.2 mV at ss, 0 C (every sample read correctly) | met |
 | every other project row (signoff/sram.toml) | | addressing 0 wrong wordlines; write_margin_conventional 179.9 mV; sleep_delay 12.40 ns at ff; header_off_leakage 1.59 nA; wordline_driver_idle 0.74 nA; sense_read, sense_offset, the latch, selector, shifter, precharge and write-driver rows, all as listed by the run | met |
-| assist_off_vmin_gap, model, 2 samples, tt | at least 100 mV | 42.1 mV: assisted minimum 0.619 V, assist off 0.661 V, both bound by the wordline driver and selector (cells alone 0.248 and 0.389 V) | **missed**, pending |
+| assist_off_vmin_gap, model, 2 samples, tt | at least 100 mV | -9.4 mV: assisted minimum 0.600 V, assist off 0.591 V, both bound by the wordline driver and selector (cells alone 0.243 and 0.397 V) | **missed**, pending |
 | model_agreement, nominal cell's zero-margin Va | at most 50 mV | 3.9 mV | met |
 | selftest_bench, March C- around a faulty memory model | 0 failed checks | 0 | met |
 | selftest_reset, Icarus | 0 unknown outputs | 0 | met |
 | selftest_routing, setup and hold slack, stock flow, slow and fast, 5% derate | 0, at least 0 ns | 0 violations, setup 10.59 ns, hold 0.087 ns | met |
-| cell_block DRC, LVS and vmc_settle (signoff/cell_block.toml) | clean, 5 ns | no violation, LVS match, 4.95 ns | met |
+| cell_block DRC, LVS and vmc_settle (signoff/cell_block.toml) | clean, 5 ns | no violation, LVS match, 4.02 ns | met |
 | planted faults | caught | we_early_release by column_write_release, march_wrong_order by selftest_bench, access_min_length by LVS | caught |
 
-sense_split was met (109.8 mV) until the VAOK hold devices came into each supply selector. They come before the
-column in the deck, so every later mismatch draw moved to another device and the 30 samples changed (sample 1's
-split went from 380.8 to 280.7 mV, sample 2's from 283.3 to 483.5 mV), while SAE stayed put. The row stands in
-`signoff/pending` until SAE's timing or the cell's read current gives it margin at any draw.
+A read's local wordline waits until its block's selector reports the Vmax header nearly done (RDYB), so that
+VMC is within 30 mV of Vmax when the wordline rises at every corner (read_supply_settled).
 
 ### CI cost
+
+The cost below is that of the run of e769e25. Since then the access deck runs at trtol=1, which takes about twice
+its former CPU time (590 s against about 270 s for the run at ff, 0 C), so the whole run costs more again.
 
 The whole `.ci/run` of e769e25 took 50.6 minutes of wall time and 394 CPU minutes (23477 s user, 148 s system, by
 /usr/bin/time) on 8 cores, with the sign-off's spec check at 49.8 minutes; two other simulations shared the machine in its last six
