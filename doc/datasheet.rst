@@ -59,7 +59,7 @@ Cycle                                   100 ns      10 MHz; the read's end leave
 Input setup (A, D, WEN)                 45 ns       as every bench presents them; 2 ns fails at ss, 0 C (no
                                                     access takes place)
 Input hold                              1 ns        simulated for CEN at ss, 0 C and ff, 70 C
-CEN setup (wake from standby)           19.8 ns     the wake measures 19.38 ns at ss, 0 C, Vmax 1.32 V
+CEN setup (wake from standby)           19.8 ns     the wake measures 19.40 ns at ss, 0 C, Vmax 1.32 V
                                                     (schematic), and a clock 19.8 ns after CEN falls starts
                                                     its access at ss, 0 C, Vmax 1.08 and 1.32 V
 Write release, wordline to bitlines     2.49 ns     sf, Vmax 1.32 V (at least 0 ns)

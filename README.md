@@ -33,7 +33,7 @@ the schematic at Va 0.7 V. A row's figure is its worst case over the corners and
 | read_release, every corner, 0 and 70 C | at least 0 ns | 1.55 ns at ff, 70 C; 4.87 ns at ss, 0 C (extracted) | met |
 | write_release and write_lead, Vmax 1.32 V | at least 0 ns | write_release 2.49 ns, write_lead 2.57 ns, both at sf (extracted) | met |
 | column_write_release, one column's write with the control, Vmax 1.32 V, sf and ss | at least 0 ns | 2.62 ns at sf | met |
-| wake_time to BUSY's reset at the flip-flops, ss, Vmax 1.08 and 1.32 V | at most 20 ns | 19.38 ns at Vmax 1.32 V (published CEN setup 19.8 ns) | met |
+| wake_time to BUSY's reset at the flip-flops, ss, Vmax 1.08 and 1.32 V | at most 20 ns | 19.40 ns at Vmax 1.32 V (published CEN setup 19.8 ns) | met |
 | wake_clock_taken, clock 19.8 ns after CEN, ss, Vmax 1.08 and 1.32 V | BUSY rises | BUSY rose at both | met |
 | wake_peak_current, Va 0.7 V, every corner | at most 2.1 mA | 1.27 mA at ff | met |
 | wake_peak_current_vmax, Va = Vmax = 1.08 V, sf and ff, 0 and 70 C | at most 3.2 mA | 2.64 mA at ff, 70 C | met |
