@@ -57,8 +57,10 @@ VMC is within 30 mV of Vmax when the wordline rises at every corner (read_supply
 
 ### CI cost
 
-The cost below is that of the run of e769e25. Since then the access deck runs at trtol=1, which takes about twice
-its former CPU time (590 s against about 270 s for the run at ff, 0 C), so the whole run costs more again.
+The run of fb94604 took 77.7 minutes of wall time and 580 CPU minutes (34609 s user, 191 s system, by
+/usr/bin/time) on 8 cores, far over the 240 CPU-minute bound and the 45-minute aim; its longest simulations were
+the two power-up sequence samples at 23.9 and 24.5 minutes, just under the 25-minute bound. The access deck now
+runs at trtol=1, about twice its former CPU time. The per-bench table below is that of the earlier run of e769e25.
 
 The whole `.ci/run` of e769e25 took 50.6 minutes of wall time and 394 CPU minutes (23477 s user, 148 s system, by
 /usr/bin/time) on 8 cores, with the sign-off's spec check at 49.8 minutes; two other simulations shared the machine in its last six
