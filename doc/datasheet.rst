@@ -94,14 +94,14 @@ The macro limit is 1 nA a bit. After 150 standby cycles every bit reads back cor
 
 The wake from standby draws a current peak from VA while the VAP domain charges. We take Va to have 100 pF of
 on-chip decoupling at the macro, which carries the wake for the first nanosecond before the supply answers, and we
-allow a droop of 3% of Va. That bounds the peak at 2.1 mA at Va 0.7 V and 3.2 mA at Va 1.08 V. Standby bench,
+allow a droop of 3% of Va. That bounds the peak at 2.1 mA at Va 0.7 V and 3.2 mA at Va 1.08 V. Standby bench, CI run of fb94604,
 schematic, between CEN falling and the first clock:
 
 ===================================  ==========  ===========================
 Condition                            Peak, mA    Worst case
 ===================================  ==========  ===========================
 Va 0.7 V, every corner               1.27        ff, 70 C, Vmax 1.32 V
-Va = Vmax = 1.08 V, sf and ff        2.64        ff, 70 C
+Va = Vmax = 1.08 V, sf and ff        2.61        ff, 70 C
 ===================================  ==========  ===========================
 
 Margins

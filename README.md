@@ -26,17 +26,17 @@ the schematic at Va 0.7 V. A row's figure is its worst case over the corners and
 | write_margin, mean − 3 sigma | at least 100 mV | 322.8 mV (ss, 0 C, Vmax 1.08 V) | met |
 | retention_leakage, checkerboard in every row, ff, 70 C | at most 1 nA a bit | 0.711 nA a bit (extracted, 0 bits wrong after the wake) | met |
 | supply_current, 10 MHz, tt | at most 15 uA | 14.47 uA (extracted) | met |
-| startup_vmax_current, 10 samples a corner | at most 1 uA | 0.193 uA at tt | met |
+| startup_vmax_current, 10 samples a corner | at most 1 uA | 0.163 uA at sf | met |
 | powerup_sequence, 2 samples, tt | 0 bits | 0 bits in both samples (extracted) | met |
-| ramp_rail_excursion, 2 samples a corner | at most 30 mV | 0.18 mV at ff (rise above the higher of Va and the rail's level at the ramp's start) | met |
-| ramp_vap_rise and ramp_va_peak_current, 2 samples a corner | 30 mV, 50 uA | 16.5 mV and 13.8 uA, both at ss | met |
+| ramp_rail_excursion, 2 samples a corner | at most 30 mV | 0.195 mV at ff (rise above the higher of Va and the rail's level at the ramp's start) | met |
+| ramp_vap_rise and ramp_va_peak_current, 2 samples a corner | 30 mV, 50 uA | 16.8 mV and 12.9 uA, both at ss | met |
 | read_release, every corner, 0 and 70 C | at least 0 ns | 1.55 ns at ff, 70 C; 4.87 ns at ss, 0 C (extracted) | met |
 | write_release and write_lead, Vmax 1.32 V | at least 0 ns | write_release 2.49 ns, write_lead 2.57 ns, both at sf (extracted) | met |
 | column_write_release, one column's write with the control, Vmax 1.32 V, sf and ss | at least 0 ns | 2.62 ns at sf | met |
 | wake_time to BUSY's reset at the flip-flops, ss, Vmax 1.08 and 1.32 V | at most 20 ns | 19.40 ns at Vmax 1.32 V (published CEN setup 19.8 ns) | met |
 | wake_clock_taken, clock 19.8 ns after CEN, ss, Vmax 1.08 and 1.32 V | BUSY rises | BUSY rose at both | met |
 | wake_peak_current, Va 0.7 V, every corner | at most 2.1 mA | 1.27 mA at ff | met |
-| wake_peak_current_vmax, Va = Vmax = 1.08 V, sf and ff, 0 and 70 C | at most 3.2 mA | 2.64 mA at ff, 70 C | met |
+| wake_peak_current_vmax, Va = Vmax = 1.08 V, sf and ff, 0 and 70 C | at most 3.2 mA | 2.61 mA at ff, 70 C | met |
 | va_detect_rearm and va_detect_rearm_hold, 10 samples a corner | 100 mV, 30 mV | VAOK 0.0045 mV after Va falls, rails 0.015 mV above Va on the second ramp | met |
 | assist_off_rails and assist_off_function, tt | 30 mV, 0 bits | 23.64 mV, 0 bits (extracted) | met |
 | assist_off_power_on, 2 samples a corner | AOR low | AOR low in all 10 runs | met |
@@ -57,50 +57,45 @@ VMC is within 30 mV of Vmax when the wordline rises at every corner (read_supply
 
 ### CI cost
 
-The run of fb94604 took 77.7 minutes of wall time and 580 CPU minutes (34609 s user, 191 s system, by
-/usr/bin/time) on 8 cores, far over the 240 CPU-minute bound and the 45-minute aim; its longest simulations were
-the two power-up sequence samples at 23.9 and 24.5 minutes, just under the 25-minute bound. The access deck now
-runs at trtol=1, about twice its former CPU time. The per-bench table below is that of the earlier run of e769e25.
-
-The whole `.ci/run` of e769e25 took 50.6 minutes of wall time and 394 CPU minutes (23477 s user, 148 s system, by
-/usr/bin/time) on 8 cores, with the sign-off's spec check at 49.8 minutes; two other simulations shared the machine in its last six
-minutes. That
-is over the 240 CPU-minute bound that a 2-core machine needs within CI's 120 minutes, over the 200-minute aim and
-over 45 minutes on 8 cores. The longest simulation was one power-up sequence sample at 17.6 minutes, under the
-25-minute bound. The table gives each bench's CPU time (`python3 -m benches.runtimes build/signoff/sram`, which
-times a deck from the creation of its log to its last write and takes a command bench's own printed cpu_s). The
-remaining cost is mostly the whole macro: the six pattern runs, the twelve access runs, the two power-up sequence
-samples at reltol 1e-5 and the two assist-off pattern runs take 210 of the 392 minutes.
+The whole `.ci/run` of fb94604 took 77.7 minutes of wall time and 580 CPU minutes (34609 s user, 191 s system, by
+/usr/bin/time) on 8 cores. That is far over the 240 CPU-minute bound that a 2-core machine needs within CI's 120
+minutes, over the 200-minute aim and over 45 minutes on 8 cores. The longest simulation was a pattern run at 25.23
+minutes, over the 25-minute bound, and the power-up sequence samples took up to 24.49 minutes; eleven development
+runs of the standby bench shared the machine in the run's first minutes. The table gives each bench's CPU time
+(`python3 -m benches.runtimes build/signoff/sram`, which times a deck from the creation of its log to its last write
+and takes a command bench's own printed cpu_s), 604 minutes in all. Against the run of e769e25 (394 CPU minutes)
+the access deck now runs at trtol=1 (113.5 against 50.3 minutes), and the whole-macro decks carry the replica and
+the slower read chain.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| pattern | 6 | 92.6 | 16.45 |
-| access | 12 | 50.3 | 4.58 |
-| sensemargin | 120 | 43.3 | 0.48 |
-| powerup_sequence | 2 | 34.8 | 17.57 |
-| pattern_ao | 2 | 32.0 | 16.83 |
-| model | 2 | 30.6 | 15.51 |
-| standby | 11 | 25.0 | 2.49 |
-| powerup | 50 | 23.3 | 0.78 |
-| va_ramp | 10 | 14.9 | 1.71 |
-| addressing | 1 | 12.5 | 12.47 |
-| saoffset | 150 | 8.8 | 0.07 |
-| activity | 1 | 7.2 | 7.15 |
-| retention | 1 | 6.0 | 6.03 |
-| vadet | 65 | 3.1 | 0.06 |
-| wm | 630 | 1.9 | 0.00 |
-| selftest_flow | 1 | 1.5 | 1.48 |
-| columnwrite | 4 | 1.2 | 0.36 |
-| rnm | 300 | 1.1 | 0.00 |
-| latch | 5 | 0.9 | 0.19 |
-| wldrv | 10 | 0.6 | 0.07 |
-| iread | 60 | 0.2 | 0.01 |
-| sel | 5 | 0.1 | 0.03 |
-| sa | 5 | 0.1 | 0.03 |
-| ls | 10 | 0.0 | 0.00 |
+| pattern | 6 | 143.5 | 25.23 |
+| access | 12 | 113.5 | 10.77 |
+| sensemargin | 120 | 63.8 | 0.67 |
+| powerup_sequence | 2 | 48.4 | 24.49 |
+| pattern_ao | 2 | 43.5 | 23.01 |
+| model | 2 | 42.2 | 22.10 |
+| powerup | 50 | 36.2 | 1.26 |
+| standby | 11 | 30.1 | 3.49 |
+| va_ramp | 10 | 21.3 | 2.38 |
+| addressing | 1 | 18.1 | 18.06 |
+| saoffset | 150 | 12.5 | 0.12 |
+| activity | 1 | 9.0 | 8.99 |
+| retention | 1 | 7.4 | 7.35 |
+| vadet | 65 | 4.6 | 0.09 |
+| wm | 630 | 2.4 | 0.01 |
+| columnwrite | 4 | 1.8 | 0.51 |
+| selftest_flow | 1 | 1.6 | 1.60 |
+| latch | 5 | 1.4 | 0.32 |
+| rnm | 300 | 1.3 | 0.01 |
+| wldrv | 10 | 0.9 | 0.12 |
+| iread | 60 | 0.2 | 0.00 |
+| sa | 5 | 0.2 | 0.04 |
+| sel | 5 | 0.2 | 0.04 |
 | wdrv | 5 | 0.0 | 0.01 |
-| selftest | 2 | 0.0 | 0.01 |
-| pch | 5 | 0.0 | 0.00 |
+| ls | 10 | 0.0 | 0.00 |
+| selftest | 2 | 0.0 | 0.02 |
+| pch | 5 | 0.0 | 0.01 |
 | selftest_reset | 1 | 0.0 | 0.00 |
 
 The cost came down from 745 CPU minutes and 107 minutes of wall time (the run of 70c2fb6) by these changes, each
